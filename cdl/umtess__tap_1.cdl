@@ -1,0 +1,3 @@
+.SUBCKT umtess__tap_1 VGND VPWR
+*.PININFO VGND:I VPWR:I
+.ENDS umtess__tap_1

@@ -1,0 +1,1 @@
+"""umtess: leaf cells and the logic tile for SKY130."""

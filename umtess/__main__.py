@@ -1,0 +1,5 @@
+import sys
+
+from umtess.cli import main
+
+sys.exit(main())
