@@ -1,10 +1,28 @@
 """The leaf cells, in the order the library lists them."""
 
+from dataclasses import dataclass, field
+
 from umtess.cells import fill, mux2tg, tap
 
-DRAWERS = {
-    tap.NAME: tap.draw,
-    "umtess__fill_1": fill.drawer(1),
-    "umtess__fill_2": fill.drawer(2),
-    mux2tg.NAME: mux2tg.draw,
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    draw: object
+    ports: tuple
+    kind: str = "logic"
+    inputs: tuple = ()
+    outputs: dict = field(default_factory=dict)
+    legal: str | None = None
+    dont_use: str | None = None
+
+
+CELLS = {
+    tap.NAME: Cell(tap.NAME, tap.draw, tap.PORTS, kind="tap"),
+    "umtess__fill_1": Cell("umtess__fill_1", fill.drawer(1), fill.PORTS, kind="fill"),
+    "umtess__fill_2": Cell("umtess__fill_2", fill.drawer(2), fill.PORTS, kind="fill"),
+    mux2tg.NAME: Cell(mux2tg.NAME, mux2tg.draw, mux2tg.PORTS, inputs=mux2tg.INPUTS,
+                      outputs=mux2tg.OUTPUTS, legal=mux2tg.LEGAL, dont_use=mux2tg.DONT_USE),
 }
+
+DRAWERS = {name: cell.draw for name, cell in CELLS.items()}
