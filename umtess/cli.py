@@ -33,6 +33,12 @@ def lef(args):
         (out / f"{name}.lef").write_text(writer.cell_lef(DRAWERS[name](rules)))
 
 
+def area(args):
+    from umtess import area as areas
+
+    Path(args.out).write_text(areas.report())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="umtess")
     parser.add_argument("--rules", default=str(DEFAULT_TABLE))
@@ -42,6 +48,9 @@ def main(argv=None):
         sub.add_argument("out")
         sub.add_argument("cells", nargs="*")
         sub.set_defaults(function=function)
+    sub = commands.add_parser("area")
+    sub.add_argument("out")
+    sub.set_defaults(function=area)
     args = parser.parse_args(argv)
     args.function(args)
     return 0

@@ -1,0 +1,71 @@
+# umtess: every view of the leaf cells, then the tests and sign-off.
+
+PYTHON ?= python3
+CONFIG := signoff/central.toml
+CELLS := umtess__tap_1 umtess__fill_1 umtess__fill_2 umtess__mux2tg_1
+TIMED := umtess__mux2tg_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
+SOURCES := $(wildcard umtess/*.py umtess/cells/*.py) rules/sky130.toml
+VENV := build/venv
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/umtess_site.lef
+EXTRACTED := $(TIMED:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/liberty/central_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all gds lef liberty verilog area views test signoff check clean
+
+all: gds lef liberty verilog area
+
+gds: $(GDS)
+lef: $(LEF)
+liberty: $(LIBERTY)
+verilog: $(VERILOG)
+
+$(GDS) &: $(SOURCES)
+	$(PYTHON) -m umtess gds build/gds
+
+$(LEF) &: $(SOURCES)
+	$(PYTHON) -m umtess lef build/lef
+
+# CHARACTERISATION
+# The netlists come from signoff's own extraction, which is the one its arcs
+# check simulates again.
+$(EXTRACTED) &: $(GDS) $(wildcard cdl/*.cdl) $(CONFIG)
+	signoff extract $(CONFIG) $(TIMED)
+
+$(LIBERTY) &: $(EXTRACTED) $(wildcard umtess/characterise/*.py)
+	$(PYTHON) -m umtess.characterise --config $(CONFIG) --out build/liberty
+
+$(VERILOG) &: liberty/central_tt_025C_1v80.lib $(wildcard verilog/*.v) umtess/verilog.py
+	$(PYTHON) -m umtess verilog build/verilog
+
+area: runs/area_central.md
+
+runs/area_central.md: lef/umtess__mux2tg_1.lef umtess/area.py
+	$(PYTHON) -m umtess area $@
+
+# Copy freshly built views over the committed ones, after a change that moves them.
+views: all
+	cp build/lef/*.lef lef/
+	cp build/liberty/*.lib liberty/
+	cp build/verilog/*.v verilog/
+
+# TESTS AND SIGN-OFF
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
+
+test: $(VENV)/bin/pytest $(GDS)
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: all test
+	signoff run $(CONFIG); status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

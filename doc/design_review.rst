@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan and
+the specification followed. Each row is a fault shown with a failing case. The last
+column names the test or run that covers it, or the part whose arrival will cover it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Our cells sit on our own site, so signoff places them between taps only when
+       ``library.tap`` names a drawn tap; the central routed block also needs our
+       tap and fill cells.
+     - serious
+     - ``umtess__tap_1``, ``umtess__fill_1`` and ``umtess__fill_2`` are drawn with
+       the first central cell and belong to every configuration. The central block
+       is routed with buffering, repair and tie insertion off.
+     - ``signoff run signoff/central.toml`` in CI (drc, abutment and lvs with our
+       tap). The routed part is not covered yet: the central routed block.
+   * - One Liberty file per corner holds cells that a configuration does not list,
+       and the liberty check fails it.
+     - serious
+     - One Liberty file per configuration and corner, each under [[rebuilt]].
+     - The liberty check of ``signoff/central.toml`` in CI.
+   * - With the latch feedback gate stuck open a stored 0 still reads correctly for
+       microseconds, so the LUT bench cannot catch it.
+     - serious
+     - A retention bench holds each value 50 us at every corner with the data line
+       at the other level; the fault ``latch_feedback_open`` must fail it.
+     - Not covered yet: the retention bench and fault, with ``umtess__cfglatch_1``.
+   * - A 1 through two series NMOS into the restorer is slowest at cold slow NMOS
+       (6.4 ns at ss_n40C_1v60 against 1.4 ns at ss_100C_1v60), and at fs, 1.60 V,
+       -40 C a first sizing read a 1 as 0.
+     - serious
+     - Operating range -40 C to 100 C; ss_n40C_1v60 is characterised; the restorer
+       is sized at the skewed and cold corners; a transmission-gate variant is
+       drawn for comparison.
+     - Not covered yet: the switch mux margin bench and the mux comparison study.
+   * - Without a legal pair signoff drives S0 and S0_N alike.
+     - minor
+     - ``legal = "(S0 ^ S0_N) & (S1 ^ S1_N)"`` for the switch mux; the mux stage
+       declares ``S ^ S_N`` the same way.
+     - The mux stage's logic and arcs checks in CI; the switch mux is not covered yet.
+   * - With the two bits of a select in different frames a rewrite passes through a
+       code neither configuration holds, which can close a loop, and a zero-delay
+       loop hangs Icarus.
+     - serious
+     - Both bits of a select share a frame; the bitstream tool emits only loop-free
+       sequences; Icarus runs with ``-gspecify``.
+     - Not covered yet: the bitstream tool's tests and the lut_codes bench.
+   * - ngspice's default largest step makes a 2 us macro run take hours.
+     - minor
+     - Every ``tran`` states its largest step; one lut_codes run is timed first.
+     - The characteriser's decks; the macro benches are not covered yet.
+   * - A bisection that starts at zero misses the latch's negative hold time.
+     - minor
+     - The bracket spans both signs and a bracket whose ends agree fails.
+     - Not covered yet: the latch characterisation and its tests.
+   * - The hd-equivalent area used ``mux4_1`` where ``mux4_2`` is smaller.
+     - serious
+     - The equivalent is read per function from the kit's LEF: 609.3 um2.
+     - Not covered yet: the tile_area bench. The LEF reading and its hand check
+       exist for the mux stage (``tests/test_area.py``).
+   * - With a centred tap in every row and the LUT4 block placed whole, the smallest
+       tile is 446.7 um2, so the 0.6 goal cannot be met.
+     - serious
+     - Taps may sit anywhere within 15 um of every diffusion, the tile places the LUT
+       stages directly, and the goal is 0.65 (396 um2).
+     - Not covered yet: the tile_area rows.
+   * - Netlist start-up in ngspice grows with the square of the device count, and a
+       LUT bench with a 10 ps step cap takes about 28 minutes, so CI cannot finish in
+       60 minutes on 2 cores.
+     - serious
+     - Macro benches test two tiles at once within 6 minutes each; constraint tables
+       are 3 by 3; the configuration port is bisected on the tile only; the budget
+       is measured.
+     - The README's budget table, measured for what exists.
+   * - The straps' via stacks leave met3 pads on the rails, and met3 tracks 0, 3 and 6
+       (mod 7) pass within spacing of them.
+     - minor
+     - Signals that cross the tile use tracks 1, 2, 4 and 5 (mod 7).
+     - Not covered yet: the tile drawing.
+   * - A ten-transistor latch cannot isolate both outputs; a precharged four-stage
+       LUT leaf pulls the storage node to about 1.2 V at ss_100C_1v60 and sf.
+     - minor
+     - The isolation claim is dropped and a read-disturb bench runs at every corner.
+     - Not covered yet: the read-disturb bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Setup and pulse width measured with a light load on Q: a write one setup
+       time before GATE falls stores the new value in the storage node, but Q at
+       50 fF is still near the old level and pulls it back through the feedback
+       gate.
+     - serious
+     - Setup and minimum pulse width are measured with Q and Q_N at their
+       max_capacitance; in the tile, on the selected LUT leaf with the tree at the
+       other level.
+     - Not covered yet: the latch characterisation and a loaded-setup bench
+       (``plan:bench:latch_loaded_setup``).
+   * - Four switch muxes on a cold fs part take about 38 ns where the macro's slow
+       corner times them at about 5.6 ns.
+     - serious
+     - The switch mux, tile and macro are characterised at the slowest routing
+       corner in the first release; adding fs_n40C_1v60 changes the corner list,
+       so it gets a design review of its own before the switch mux is drawn.
+     - Not covered yet: the switch mux and its corners.
+   * - Liberty for the unbuffered mux stage gives A0 one fixed capacitance, so the
+       20 fF on X is in neither the driver's arc nor the stage's.
+     - serious
+     - ``umtess__mux2tg_1`` is ``dont_use``; paths through it are timed from blocks
+       characterised whole (LUT4, tile).
+     - ``benches/mux_driven.sp`` and ``runs/issue7_mux_driven.md``.
+   * - The add4 routes leave four switch-box connections that no bench exercises,
+       so a miswired code ships unseen.
+     - serious
+     - The benches toggle all 16 switch-box connections, with turned routes through
+       the passing tiles and O read on E_OUT.
+     - Not covered yet: the lut_codes bench (``plan:bench:lut_codes``).
+   * - Three truth tables give only eight patterns to sixteen leaves; with 0xAAAA,
+       0xCCCC and 0xF0F0, T7 and T15 both read 1, 1, 1, so a swap of their
+       latches passes.
+     - serious
+     - Five tables per tile: 0xAAAA, 0xCCCC, 0xF0F0, 0xFF00 and 0x00FF.
+     - Not covered yet: the lut_codes bench (``plan:bench:lut_codes``).
+   * - The 3 by 3 step tile is 23.46 x 14.28 = 335.0088 um2, over the stretch row's
+       335 um2.
+     - minor
+     - The row's limit would be 335.1 um2, its stated ratio; only the shared lock can
+       change it.
+     - Open: ``plan:spec:tile_area_moonshot``.

@@ -1,0 +1,33 @@
+import pytest
+
+from conftest import CASES, ROOT
+from umtess.area import KIT_LEF, AreaError, compare, lef_size
+
+LEF = CASES / "area" / "two.lef"
+
+
+def test_mux_against_kit_mux2_by_hand():
+    # 4 sites of 0.46 um by 2.38 um, and the kit's mux2_1 at 4.14 um by 2.72 um
+    row = compare(ROOT / "lef" / "umtess__mux2tg_1.lef", KIT_LEF,
+                  "umtess__mux2tg_1", "sky130_fd_sc_hd__mux2_1")
+    assert row["area"] == pytest.approx(1.84 * 2.38) == pytest.approx(4.3792)
+    assert row["kit_area"] == pytest.approx(4.14 * 2.72) == pytest.approx(11.2608)
+    assert row["ratio"] == pytest.approx(4.3792 / 11.2608, rel=1e-9)
+
+
+def test_sizes_in_both_orders():
+    assert compare(LEF, LEF, "small_a", "small_b")["ratio"] == pytest.approx(0.92 * 2.38 / (1.38 * 2.72))
+    assert compare(LEF, LEF, "small_b", "small_a")["ratio"] == pytest.approx(1.38 * 2.72 / (0.92 * 2.38))
+
+
+@pytest.mark.parametrize("macro,message", [("absent", "no MACRO absent"),
+                                           ("no_size", "has 0 SIZE"),
+                                           ("bad_size", "unreadable SIZE")])
+def test_bad_macros_fail(macro, message):
+    with pytest.raises(AreaError, match=message):
+        lef_size(LEF, macro)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(AreaError, match="cannot be read"):
+        lef_size(tmp_path / "none.lef", "small_a")
