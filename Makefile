@@ -57,7 +57,8 @@ $(VENV)/bin/pytest:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet pytest
 
-test: $(VENV)/bin/pytest $(GDS)
+# The pin capacitance cross-check reads the extracted netlist.
+test: $(VENV)/bin/pytest $(GDS) $(EXTRACTED)
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: all

@@ -125,9 +125,12 @@ Second review
    * - Liberty for the unbuffered mux stage gives A0 one fixed capacitance, so the
        20 fF on X is in neither the driver's arc nor the stage's.
      - serious
-     - ``umtess__mux2tg_1`` is ``dont_use``; paths through it are timed from blocks
-       characterised whole (LUT4, tile).
-     - ``benches/mux_driven.sp`` and ``runs/issue7_mux_driven.md``.
+     - ``umtess__mux2tg_1`` is ``dont_use``; paths through it are to be timed from
+       blocks characterised whole (LUT4, tile). The case holds: inv_1 into A0 with
+       20 fF on X is 34% slower at tt_025C_1v80 than the two arcs added.
+     - The recorded row ``mux_driven_optimism`` in ``signoff/central.toml``
+       (``runs/issue7_mux_driven.md``); open until the LUT4 block is characterised
+       whole (``plan:spec:mux_driven_optimism``).
    * - The add4 routes leave four switch-box connections that no bench exercises,
        so a miswired code ships unseen.
      - serious
@@ -138,7 +141,9 @@ Second review
        0xCCCC and 0xF0F0, T7 and T15 both read 1, 1, 1, so a swap of their
        latches passes.
      - serious
-     - Five tables per tile: 0xAAAA, 0xCCCC, 0xF0F0, 0xFF00 and 0x00FF.
+     - Five tables per tile: 0xAAAA, 0xCCCC, 0xF0F0, 0xFF00 and 0x00FF. With three
+       tables, leaves i and i+8 share a pattern; the two added give every leaf its own
+       pattern and read each as both 0 and 1 (worked by script, not yet by a bench).
      - Not covered yet: the lut_codes bench (``plan:bench:lut_codes``).
    * - The 3 by 3 step tile is 23.46 x 14.28 = 335.0088 um2, over the stretch row's
        335 um2.

@@ -33,6 +33,12 @@ def lef(args):
         (out / f"{name}.lef").write_text(writer.cell_lef(DRAWERS[name](rules)))
 
 
+def verilog(args):
+    from umtess import verilog as models
+
+    models.write(args.out, _cells(args.cells))
+
+
 def area(args):
     from umtess import area as areas
 
@@ -43,7 +49,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="umtess")
     parser.add_argument("--rules", default=str(DEFAULT_TABLE))
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("gds", gds), ("lef", lef)):
+    for name, function in (("gds", gds), ("lef", lef), ("verilog", verilog)):
         sub = commands.add_parser(name)
         sub.add_argument("out")
         sub.add_argument("cells", nargs="*")

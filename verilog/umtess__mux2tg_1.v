@@ -1,4 +1,4 @@
-// Transmission-gate mux stage, X = S ? A1 : A0, with S_N the complement of S.
+// Transmission-gate mux stage, X = S ? A1 : A0; python3 -m umtess verilog writes its specify block from liberty/central_tt_025C_1v80.lib.
 `timescale 1ns / 1ps
 `default_nettype none
 module umtess__mux2tg_1 (
@@ -18,5 +18,10 @@ module umtess__mux2tg_1 (
 
   assign X = S ? A1 : A0;
 
+  specify
+    (A0 => X) = (0.064, 0.062);
+    (A1 => X) = (0.065, 0.062);
+    (S => X) = (0.109, 0.072);
+  endspecify
 endmodule
 `default_nettype wire

@@ -15,6 +15,7 @@ class Cell:
     outputs: dict = field(default_factory=dict)
     legal: str | None = None
     dont_use: str | None = None
+    buffered: bool = True       # False where the inputs, not the supplies, charge the load
 
 
 CELLS = {
@@ -22,7 +23,8 @@ CELLS = {
     "umtess__fill_1": Cell("umtess__fill_1", fill.drawer(1), fill.PORTS, kind="fill"),
     "umtess__fill_2": Cell("umtess__fill_2", fill.drawer(2), fill.PORTS, kind="fill"),
     mux2tg.NAME: Cell(mux2tg.NAME, mux2tg.draw, mux2tg.PORTS, inputs=mux2tg.INPUTS,
-                      outputs=mux2tg.OUTPUTS, legal=mux2tg.LEGAL, dont_use=mux2tg.DONT_USE),
+                      outputs=mux2tg.OUTPUTS, legal=mux2tg.LEGAL, dont_use=mux2tg.DONT_USE,
+                      buffered=False),
 }
 
 DRAWERS = {name: cell.draw for name, cell in CELLS.items()}

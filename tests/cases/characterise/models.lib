@@ -1,0 +1,3 @@
+* no devices: for netlists of passive parts only
+.lib tt
+.endl tt

@@ -1,0 +1,266 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+from umtess import liberty
+from umtess.characterise import config, core, measure, ngspice
+from umtess.characterise.logic import Logic, LogicError, evaluate
+
+HERE = CASES / "characterise"
+VDD = 1.8
+MUX = "umtess__mux2tg_1"
+
+
+def ramp(time, start, duration, v0, v1):
+    return np.interp(time, [start, start + duration], [v0, v1])
+
+
+# MEASUREMENT
+
+def test_crossing_is_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.crossing(time, values, 0.25, "rise") == pytest.approx(1.25)
+    assert measure.crossing(time, values[::-1].copy(), 0.25, "fall") == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("source_edge, target_edge", [("rise", "fall"), ("fall", "rise"),
+                                                      ("rise", "rise"), ("fall", "fall")])
+def test_delay_for_each_pair_of_edges(source_edge, target_edge):
+    time = np.linspace(0, 1e-9, 1001)
+    source = ramp(time, 100e-12, 40e-12, *((0, VDD) if source_edge == "rise" else (VDD, 0)))
+    target = ramp(time, 150e-12, 80e-12, *((0, VDD) if target_edge == "rise" else (VDD, 0)))
+    found = measure.delay(time, source, target, VDD, source_edge, target_edge)
+    assert found == pytest.approx(190e-12 - 120e-12, abs=1e-15)
+    assert measure.transition(time, target, VDD, target_edge) == pytest.approx(48e-12, abs=1e-15)
+
+
+def test_output_crossing_before_the_input_moves_is_not_taken():
+    time = np.linspace(0, 1e-9, 1001)
+    source = ramp(time, 400e-12, 20e-12, 0, VDD)
+    target = ramp(time, 450e-12, 20e-12, 0, VDD)
+    target[(time > 100e-12) & (time < 120e-12)] = VDD   # a glitch well before the edge
+    assert measure.delay(time, source, target, VDD, "rise", "rise") == pytest.approx(50e-12,
+                                                                                      abs=1e-15)
+
+
+def test_missing_crossing_fails():
+    time = np.linspace(0, 1e-9, 101)
+    source = ramp(time, 100e-12, 20e-12, 0, VDD)
+    stuck = np.full_like(time, 0.3 * VDD)
+    with pytest.raises(measure.MeasureError, match="no rise through 0.9"):
+        measure.delay(time, source, stuck, VDD, "rise", "rise")
+    with pytest.raises(measure.MeasureError, match="no fall"):
+        measure.transition(time, stuck, VDD, "fall")
+
+
+def test_wrdata_file_is_read():
+    wave = measure.read_wrdata(HERE / "edge.txt", ["v(a)", "v(y)"])
+    assert measure.delay(wave["time"], wave["v(a)"], wave["v(y)"], VDD, "rise", "fall") \
+        == pytest.approx(10e-12)
+    assert measure.transition(wave["time"], wave["v(y)"], VDD, "fall") == pytest.approx(13.5e-12)
+
+
+@pytest.mark.parametrize("name, message", [("garbled.txt", "garbled.txt"),
+                                           ("short_row.txt", "short_row.txt"),
+                                           ("missing.txt", "No such file")])
+def test_garbled_ngspice_output_fails(name, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(HERE / name, ["v(a)", "v(y)"])
+
+
+def test_other_columns_fail():
+    with pytest.raises(measure.MeasureError, match="columns are"):
+        measure.read_wrdata(HERE / "edge.txt", ["v(y)", "v(a)"])
+
+
+def test_printed_values():
+    text = (HERE / "printed.txt").read_text()
+    assert ngspice.printed(text, "leak0_p") == 4.157249545e-12
+    with pytest.raises(ngspice.SimulationError, match="not a number"):
+        ngspice.printed(text, "leak1_p")
+    with pytest.raises(ngspice.SimulationError, match="0 times"):
+        ngspice.printed(text, "leak2_p")
+
+
+def test_rc_in_ngspice(tmp_path):
+    ngspice.run((HERE / "rc.sp").read_text(), tmp_path, name="rc")
+    wave = measure.read_wrdata(tmp_path / "rc.txt", ["v(in)", "v(out)"])
+    rc = 1e-9
+    delay = measure.delay(wave["time"], wave["v(in)"], wave["v(out)"], VDD, "rise", "rise")
+    assert delay == pytest.approx(rc * math.log(2), rel=0.01)
+    slew = measure.transition(wave["time"], wave["v(out)"], VDD, "rise")
+    assert slew == pytest.approx(rc * math.log(4), rel=0.01)
+
+
+def test_ngspice_error_stops(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="broken.sp|deck.sp"):
+        ngspice.run((HERE / "broken.sp").read_text(), tmp_path)
+
+
+# LOGIC
+
+def test_mux_arcs_and_senses():
+    logic = core.logic_of(MUX)
+    assert logic.drivers() == ["A0", "A1", "S"]
+    assert logic.sense("A0", "X") == "positive_unate"
+    assert logic.sense("S", "X") == "non_unate"
+    assert len(list(logic.states())) == 8
+    assert all(state["S"] != state["S_N"] for state in logic.states())
+    edges = {(event.pin_edge, event.output_edge) for event in logic.events("S", "X")}
+    assert edges == {("rise", "rise"), ("rise", "fall"), ("fall", "rise"), ("fall", "fall")}
+    assert logic.quiet_condition("A0") == "S&!S_N"
+    assert logic.quiet_condition("S") == "(!A0&!A1) | (A0&A1)"
+
+
+def test_functions_and_legal_pairs():
+    assert evaluate("!A ^ B", {"A": 0, "B": 1}) is False
+    assert evaluate("(A0&!S) | (A1&S)", {"A0": 1, "A1": 0, "S": 0}) is True
+    with pytest.raises(LogicError, match="names C"):
+        evaluate("A & C", {"A": 1})
+    with pytest.raises(LogicError, match="not a pair"):
+        Logic(("A", "B"), {"Y": "A&B"}, "A | B")
+
+
+# WORST CASES
+
+def fabricated(slow_a1, capacitance_high_when_s):
+    """Figures for every planned run of the mux, with A1's level setting A0->X's delay
+    and slew, and S setting A0's charge, so the worst case is known."""
+    logic = core.logic_of(MUX)
+    runs, statics = core.plan(logic, VDD)
+    results = []
+    for run in runs:
+        state = run.info["event"].state()
+        figures = {"energy": 1e-15 if state["A1"] else 3e-15}
+        if run.info["kind"] == "t":
+            slow = state["A1"] == slow_a1 and run.info["event"].pin == "A0"
+            figures["delay"] = (20e-12 if slow else 10e-12) + run.info["i"] * 1e-12
+            figures["slew"] = (40e-12 if slow else 30e-12) + run.info["j"] * 1e-12
+        if run.info["kind"] == "c":
+            pins = (run.info["event"].pin, *logic.followers.get(run.info["event"].pin, ()))
+            for pin in pins:
+                edge = run.info["event"].pin_edge if pin == run.info["event"].pin else \
+                    ("fall" if run.info["event"].pin_edge == "rise" else "rise")
+                high = state["S"] == capacitance_high_when_s
+                figures[f"capacitance {pin} {edge}"] = 2e-15 if high else 1e-15
+        results.append((run, figures))
+    leakage = [(static.info["state"], 1e-11 * (index + 1)) for index, static in enumerate(statics)]
+    return core.assemble(MUX, logic, VDD, results, leakage)
+
+
+@pytest.mark.parametrize("slow_a1", [0, 1])
+def test_tables_hold_the_slowest_side_state(slow_a1):
+    cell = fabricated(slow_a1, 0)
+    timing = {t.related_pin: t.tables for t in cell.pin("X").timing}
+    assert timing["A0"]["cell_rise"].values[2][0] == pytest.approx(0.022)
+    assert timing["A0"]["fall_transition"].values[0][3] == pytest.approx(0.043)
+    assert timing["A1"]["cell_fall"].values[2][0] == pytest.approx(0.012)
+
+
+@pytest.mark.parametrize("high_when_s", [0, 1])
+def test_capacitance_is_the_greatest_over_states(high_when_s):
+    cell = fabricated(0, high_when_s)
+    assert cell.pin("A0").capacitance == pytest.approx(0.002)
+    assert cell.pin("S_N").capacitance == pytest.approx(0.002)
+    # S_N falls only from states with S=0
+    falling = cell.pin("S_N").fall_capacitance
+    assert falling == pytest.approx(0.002 if high_when_s == 0 else 0.001)
+
+
+def test_energy_and_leakage_are_means():
+    cell = fabricated(0, 0)
+    power = {p.related_pin: p for p in cell.pin("X").power}
+    assert power["A0"].rise.values[0][0] == pytest.approx(0.002)
+    assert cell.cell_leakage_power == pytest.approx(0.045)
+    assert cell.dont_use.startswith("the output is not buffered")
+
+
+# ERRORS
+
+def test_missing_netlist_is_an_error(tmp_path):
+    corner = config.Corner("tt_025C_1v80", "tt", 1.8, 25, tmp_path / "x.lib")
+    job = core.Job(MUX, corner, tmp_path / "none.spice", tmp_path / "models", tmp_path / "run")
+    with pytest.raises(core.CharacteriseError,
+                       match=r"umtess__mux2tg_1 at tt_025C_1v80: there is no extracted netlist"):
+        core.characterise(job)
+
+
+def test_wrong_kit_is_refused(tmp_path):
+    path = tmp_path / "nokit.toml"
+    path.write_text('kind = "cells"\nkit = "nokit"\n')
+    with pytest.raises(config.ConfigError, match="kit is 'nokit'"):
+        config.load(path)
+
+
+# CROSS-CHECK
+# The tt capacitance of S against a hand figure: the extracted wiring capacitance on S,
+# and the gate of the two devices that S drives, each Cox W Leff for the channel plus the
+# overlap on either side, taken from the kit's bin for W 0.42-0.55 um, L 0.15-0.18 um
+# (models_fet.spice, nshort_model.48 and pshort_model.48). The state is the worst one,
+# which the Liberty holds: S rises while S_N falls and X falls from A0=1 to A1=0, so the
+# capacitors to S_N and X see twice the swing. The channel is counted as if it switched
+# over the whole swing, which puts the hand figure about 15% high; a factor of 2 either
+# way falls outside 0.7 to 1.15.
+
+EPSILON_OX = 3.9 * 8.854e-12
+GATES = {  # toxe (m), dlc (m), overlap per side (cgso + cgsl, F/m)
+    "sky130_fd_pr__nfet_01v8": (4.148e-9, 9.87908e-9, 2.449068e-10),
+    "sky130_fd_pr__pfet_01v8": (4.23e-9, -3e-9, 5.248925e-11 + 9.54827e-12),
+}
+SWING = {"S": 1, "S_N": -1, "X": -1}   # in units of VDD, for the worst state
+
+
+def hand_capacitance_of_s(netlist):
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if re.match(r"^C", line, re.I):
+            a, b, value = fields[1], fields[2], float(fields[3])
+            if "S" in (a, b):
+                other = b if a == "S" else a
+                total += value * (1 - SWING.get(other, 0))
+        elif re.match(r"^X", line) and fields[2] == "S":
+            drain, source, model = fields[1], fields[3], fields[5]
+            size = dict(field.split("=") for field in fields[6:])
+            width, length = float(size["w"]) * 1e-6, float(size["l"]) * 1e-6
+            toxe, dlc, overlap = GATES[model]
+            total += EPSILON_OX / toxe * width * (length - 2 * dlc)
+            for side in (drain, source):
+                total += overlap * width * (1 - SWING.get(side, 0))
+    return total
+
+
+def test_s_capacitance_against_hand_figure():
+    netlist = ROOT / "build" / "extracted" / f"{MUX}.spice"
+    lib = ROOT / "liberty" / "central_tt_025C_1v80.lib"
+    assert netlist.is_file(), f"{netlist} is missing: run 'signoff extract signoff/central.toml'"
+    hand = hand_capacitance_of_s(netlist)
+    assert 1.5e-15 < hand < 2.1e-15, f"hand figure {hand * 1e15:.3f} fF"
+    characterised = liberty.read(lib).cell(MUX).pin("S").capacitance * 1e-12
+    assert 0.7 < characterised / hand < 1.15, \
+        f"Liberty {characterised * 1e15:.3f} fF against {hand * 1e15:.3f} fF by hand"
+
+
+def stand_in_job(tmp_path, netlist):
+    corner = config.Corner("tt_025C_1v80", "tt", 1.8, 25, tmp_path / "x.lib")
+    return core.Job(MUX, corner, HERE / netlist, HERE / "models.lib", tmp_path / "run")
+
+
+def test_ngspice_error_names_cell_corner_and_point(tmp_path):
+    with pytest.raises(core.CharacteriseError,
+                       match=r"umtess__mux2tg_1 at tt_025C_1v80: .*ngspice.*it stopped at run "
+                             r"t0000 \(A0 rise from A0=0 A1=0 S=0 S_N=1, transition 0.01 ns, "
+                             r"load 0.0005 pF\)"):
+        core.characterise(stand_in_job(tmp_path, "nomodel.spice"))
+
+
+def test_missing_edge_names_cell_corner_and_point(tmp_path):
+    with pytest.raises(core.CharacteriseError,
+                       match=r"umtess__mux2tg_1 at tt_025C_1v80: run t0000 \(A0 rise from "
+                             r"A0=0 A1=0 S=0 S_N=1, transition 0.01 ns, load 0.0005 pF\): "
+                             r"X is .* V at the end of the run, not 1.8 V"):
+        core.characterise(stand_in_job(tmp_path, "stuck.spice"))
