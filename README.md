@@ -51,6 +51,17 @@ select inverter and an output buffer (`runs/area_central.md`).
 
 ## Time budget
 
-CI must end within 60 minutes on a 2-core machine.
+CI must end within 60 minutes on a 2-core machine. The plan splits that into build
+and characterisation 20 minutes, routed blocks 10, sign-off 20, tests 5 and a margin
+of 5. Measured on 2026-12-19 on this 8-core machine, each from a fresh clone, and
+with the same runs held to two cores by `taskset -c 0,1`:
 
-BUDGET_TABLE
+| command | all 8 cores | 2 cores |
+|---|---|---|
+| `make` | 30 s | 31 s |
+| `make check` (build, tests, sign-off) | 43 s | 53 s |
+| `.ci/run` (adds the test venv and pytest) | 62 s | 52 s |
+
+Characterisation is about 25 s of `make`: one ngspice session per cell and corner,
+each of which loads the models once (about 7 s) and then loops over the table points.
+The whole sign-off run takes about 15 s. There is no routed block yet.
