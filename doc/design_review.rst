@@ -1,9 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan and
-the specification followed. Each row is a fault shown with a failing case. The last
-column names the test or run that covers it, or the part whose arrival will cover it.
+Two reviews of the plan found the faults below, the first before any design work and
+the second later, from the plan and the specification. Each row is a fault with its
+failing case. The last column names the test or run that covers it, or the part whose
+arrival will cover it. Of the second review's cases, the mux stage's was simulated,
+two were worked by arithmetic, and the other three are entered as written because
+their parts are not built yet.
 
 First review
 ------------
