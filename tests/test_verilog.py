@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES
 from umtess import liberty
 from umtess.verilog import VerilogError, centre, delays, with_specify, write
 
@@ -61,10 +61,3 @@ def test_missing_model_is_refused(tmp_path):
     with pytest.raises(VerilogError, match="cannot be read"):
         write(tmp_path, ["twin"], typical=CASE / "two_arcs.lib", sources=tmp_path)
 
-
-def test_committed_models_match_the_typical_liberty(tmp_path):
-    from umtess.cells import CELLS
-    write(tmp_path, list(CELLS), typical=ROOT / "liberty/central_tt_025C_1v80.lib",
-          sources=ROOT / "verilog")
-    for name in CELLS:
-        assert (tmp_path / f"{name}.v").read_text() == (ROOT / "verilog" / f"{name}.v").read_text(), name

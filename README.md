@@ -64,4 +64,6 @@ with the same runs held to two cores by `taskset -c 0,1`:
 
 Characterisation is about 25 s of `make`: one ngspice session per cell and corner,
 each of which loads the models once (about 7 s) and then loops over the table points.
-The whole sign-off run takes about 15 s. There is no routed block yet.
+A whole sign-off run on its own took 11 s on all cores. The `.ci/run` figures include
+downloading pytest into a fresh venv, which varied by several seconds between runs;
+that is why the 2-core run came out shorter. There is no routed block yet.
