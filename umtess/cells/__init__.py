@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from umtess.cells import fill, mux2tg, tap
+from umtess.cells import cfglatch, fill, mux2tg, tap
 
 
 @dataclass(frozen=True)
@@ -25,6 +25,8 @@ CELLS = {
     mux2tg.NAME: Cell(mux2tg.NAME, mux2tg.draw, mux2tg.PORTS, inputs=mux2tg.INPUTS,
                       outputs=mux2tg.OUTPUTS, legal=mux2tg.LEGAL, dont_use=mux2tg.DONT_USE,
                       buffered=False),
+    cfglatch.NAME: Cell(cfglatch.NAME, cfglatch.draw, cfglatch.PORTS, inputs=cfglatch.INPUTS,
+                        outputs=cfglatch.OUTPUTS),
 }
 
 DRAWERS = {name: cell.draw for name, cell in CELLS.items()}
