@@ -43,7 +43,7 @@ $(VERILOG) &: liberty/central_tt_025C_1v80.lib $(wildcard verilog/*.v) umtess/ve
 
 area: runs/area_central.md
 
-runs/area_central.md: lef/umtess__mux2tg_1.lef umtess/area.py
+runs/area_central.md: lef/umtess__mux2tg_1.lef lef/umtess__cfglatch_1.lef umtess/area.py
 	$(PYTHON) -m umtess area $@
 
 # Copy freshly built views over the committed ones, after a change that moves them.

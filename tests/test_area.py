@@ -15,6 +15,15 @@ def test_mux_against_kit_mux2_by_hand():
     assert row["ratio"] == pytest.approx(4.3792 / 11.2608, rel=1e-9)
 
 
+def test_latch_against_kit_dlxtp_by_hand():
+    # 9 sites of 0.46 um by 2.38 um, and the kit's dlxtp_1 at 5.52 um by 2.72 um
+    row = compare(ROOT / "lef" / "umtess__cfglatch_1.lef", kit_lef(),
+                  "umtess__cfglatch_1", "sky130_fd_sc_hd__dlxtp_1")
+    assert row["area"] == pytest.approx(4.14 * 2.38) == pytest.approx(9.8532)
+    assert row["kit_area"] == pytest.approx(5.52 * 2.72) == pytest.approx(15.0144)
+    assert row["ratio"] == pytest.approx(0.656, abs=5e-4)
+
+
 def test_sizes_in_both_orders():
     assert compare(LEF, LEF, "small_a", "small_b")["ratio"] == pytest.approx(0.92 * 2.38 / (1.38 * 2.72))
     assert compare(LEF, LEF, "small_b", "small_a")["ratio"] == pytest.approx(1.38 * 2.72 / (0.92 * 2.38))

@@ -5,7 +5,8 @@ import re
 from pathlib import Path
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-PAIRS = (("umtess__mux2tg_1", "sky130_fd_sc_hd__mux2_1"),)
+PAIRS = (("umtess__mux2tg_1", "sky130_fd_sc_hd__mux2_1"),
+         ("umtess__cfglatch_1", "sky130_fd_sc_hd__dlxtp_1"))
 
 
 class AreaError(Exception):
@@ -58,5 +59,9 @@ def report(lef_dir="lef", kit=None):
                      f"| {row['kit_area']:.4f} | {row['ratio']:.3f} |")
     lines += ["", "The kit's mux2_1 also holds the select inverter and an output buffer, which the",
               "unbuffered mux2tg_1 leaves to the cells around it (S_N comes from a shared inverter).",
-              "The size is the one drawn now, with A0's met1 jumper clear of every pin's access spot.", ""]
+              "The size is the one drawn now, with A0's met1 jumper clear of every pin's access spot.",
+              "",
+              "The kit's dlxtp_1 buffers D and Q and drives Q from an output inverter, so its store",
+              "never sees the load. The cfglatch_1 has ten transistors, and Q and Q_N are nodes of",
+              "its storage loop; the read-disturb bench covers what that costs.", ""]
     return "\n".join(lines)
