@@ -137,3 +137,76 @@ S_N, each as the arcs check defines a pin's energy with its partner switching, s
 power analysis that toggles both pins counts it twice. Skew between S and S_N is not
 characterised. The Verilog model drives x on X whenever S equals S_N, because the
 silicon then has A0 and A1 fighting (``tests/test_verilog.py`` runs it in Icarus).
+
+Configuration latch
+-------------------
+
+``umtess__cfglatch_1`` is the plan's ten-transistor latch: a local inverter makes
+GATE_N, the input transmission gate joins D to the storage node STORE while GATE is
+high, the forward inverter drives Q_N from STORE, the feedback inverter drives Q from
+Q_N, and the feedback transmission gate joins Q back to STORE while GATE is low.
+Every transistor is 0.42 um wide at 0.15 um length. The cell is nine sites wide
+(4.14 x 2.38 um, 9.8532 um2), beside 15.0144 um2 for ``sky130_fd_sc_hd__dlxtp_1``
+(``runs/area_central.md``).
+
+Both diffusion rows run, left to right::
+
+    Q_N [fwd] V [fb] Q [fb gate] STORE [input gate] D  |  GATE_N [inv] V
+
+so each contact column carries one net in both rows and joins them with a straight
+strap, except Q. The two inverters of the loop share their supply contact, and the
+local inverter sits in its own diffusion after the one break that the three supply
+connections of each row force. The price of this order is that the two transmission
+gates take complementary selects in one column each, so their poly is split in the
+npc band:
+
+- The input gate's NMOS half (GATE) runs down past the NMOS row and joins the local
+  inverter's gate in a poly loop 0.105 um above the cell edge, under the D and
+  GATE_N diffusion ends.
+- The feedback gate's NMOS half and the input gate's PMOS half (both GATE_N) are one
+  poly step across the band, which crosses the STORE and D straps and ends in a pad
+  beside the GATE_N strap.
+- The feedback gate's PMOS half (GATE) drops to a pad left of its column, 0.21 um
+  clear of the GATE_N step.
+
+STORE reaches the forward inverter's pad along an li1 run just above the NMOS
+contacts, and Q_N reaches the feedback inverter's pad along an li1 run above that
+pad. Because the STORE run passes between Q's two contacts and the feedback gate's
+GATE pad cannot reach GATE in li1, two nets use met1: Q joins its NMOS and PMOS
+contacts with a vertical met1 strap, and GATE runs from the feedback gate's pad to
+the inverter's pad on the met1 track at y = 1.26 um. Both are pins in the LEF, so
+the cell has no obstruction. The pads at the top of the band sit licon.9 below
+psdm, and their li1 is enclosed sideways so that it keeps li.3 from the STORE run.
+
+The spots that ``umtess/access.py`` chooses together are all on met1 tracks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - mcon at (um)
+     - met1 track
+   * - D
+     - 2.78, 0.51
+     - 0.51
+   * - GATE
+     - 3.68, 1.19
+     - 1.19
+   * - Q
+     - 1.36, 0.51
+     - 0.51
+   * - Q_N
+     - 0.375, 0.51
+     - 0.51
+
+The width is set by the feedback gate's column: Q's met1 strap, m1.2, GATE's
+landing, the pad and poly.2 to the split column take 0.99 um between the feedback
+inverter and the feedback gate, where shared diffusion alone needs 0.43 um. A
+search over every pairing and order of the ten transistors (1 break and two split
+columns at best, or 2 breaks with none split) gives no order that needs less than
+3.27 um of diffusion and cell edge, so eight sites (3.68 um) would need every pad and
+strap in the 0.41 um left over; the orders we worked through each needed a second
+met1 crossing or a pad above psdm's limit. Nine sites is what is drawn.
+
+STORE is labelled in the top cell, so the benches probe ``xdut.store`` on the
+extracted netlist as well as on the schematic.
