@@ -201,12 +201,13 @@ The spots that ``umtess/access.py`` chooses together are all on met1 tracks:
 
 The width is set by the feedback gate's column: Q's met1 strap, m1.2, GATE's
 landing, the pad and poly.2 to the split column take 0.99 um between the feedback
-inverter and the feedback gate, where shared diffusion alone needs 0.43 um. A
-search over every pairing and order of the ten transistors (1 break and two split
-columns at best, or 2 breaks with none split) gives no order that needs less than
-3.27 um of diffusion and cell edge, so eight sites (3.68 um) would need every pad and
-strap in the 0.41 um left over; the orders we worked through each needed a second
-met1 crossing or a pad above psdm's limit. Nine sites is what is drawn.
+inverter and the feedback gate, where shared diffusion alone needs 0.43 um. Each
+row's supply node serves three transistors, so each row breaks once at least, and
+an order with one break per row splits both transmission gates as here. Its
+diffusion and cell edges need 3.27 um, so eight sites (3.68 um) leave 0.41 um for
+every pad and strap. The eight-site orders we worked through by hand each needed a
+second met1 crossing or a pad closer to psdm than licon.9 allows, so nine sites is
+what is drawn.
 
 STORE is labelled in the top cell, so the benches probe ``xdut.store`` on the
 extracted netlist as well as on the schematic.
