@@ -1,11 +1,9 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-# MUX PINS
+# SIGNAL PINS
+# Every cell with signal pins is analysed, so taps and fills drop out.
 set pins {}
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] ne "umtess__mux2tg_1"} {
-    continue
-  }
   foreach iterm [$inst getITerms] {
     if {[$iterm getSigType] in {POWER GROUND}} {
       continue
@@ -16,8 +14,8 @@ foreach inst [$block getInsts] {
 
 # ONE PIN AT A TIME
 # pin_access stops at the first pin of a cell that has no access point, and
-# OpenROAD skips unconnected pins, so each mux pin is analysed with every other
-# mux pin left unconnected. That gives a figure for the pins after a failing one.
+# OpenROAD skips unconnected pins, so each signal pin is analysed with every
+# other one left unconnected. That gives a figure for the pins after a failing one.
 foreach {iterm net} $pins {
   if {$net ne "NULL"} {
     $iterm disconnect
@@ -27,8 +25,8 @@ foreach {iterm net} $pins {
 set rows {}
 foreach {iterm net} $pins {
   set inst [$iterm getInst]
-  set term [[$iterm getMTerm] getName]
-  set row [list [$inst getName] [$inst getOrient] $term]
+  set mterm [$iterm getMTerm]
+  set row [list [$inst getName] [[$inst getMaster] getName] [$inst getOrient] [$mterm getName]]
   if {$net eq "NULL" || [llength [$net getBTerms]] == 0} {
     lappend rows [list {*}$row - no_port]
     continue
@@ -51,7 +49,7 @@ foreach {iterm net} $pins {
       if {$mpin eq "NULL"} {
         continue
       }
-      if {[[$mpin getMTerm] getName] eq $term} {
+      if {[$mpin getMTerm] eq $mterm} {
         incr count
       } else {
         incr other

@@ -50,21 +50,32 @@ def read_table(path):
 def read_access(path):
     rows = []
     for fields in read_table(path):
-        if len(fields) != 6 or fields[0] != "pin" or not re.fullmatch(r"\d+|-", fields[4]):
+        if len(fields) != 7 or fields[0] != "pin" or not re.fullmatch(r"\d+|-", fields[5]):
             raise Unreadable(f"{path.name}: unreadable line {' '.join(fields)!r}")
-        instance, orientation, pin, count, status = fields[1:]
+        instance, master, orientation, pin, count, status = fields[1:]
         count = None if count == "-" else int(count)
         expected = {"ok": count is not None, "DRT-0073": count == 0}.get(status, count is None)
         if not expected:
-            raise Unreadable(f"{path.name}: count {fields[4]} does not fit status {status}")
-        rows.append((instance, orientation, pin, count, status))
+            raise Unreadable(f"{path.name}: count {fields[5]} does not fit status {status}")
+        rows.append((instance, master, orientation, pin, count, status))
     if not rows:
-        raise Unreadable(f"{path.name} lists no mux pin")
+        raise Unreadable(f"{path.name} lists no cell pin")
+
+    # one master and orientation per instance, one pin list per master
+    cells = {}
     pins = {}
-    for instance, _, pin, _, _ in rows:
-        pins.setdefault(instance, []).append(pin)
-    if len({tuple(names) for names in pins.values()}) != 1:
-        raise Unreadable(f"{path.name}: the muxes list different pins")
+    for instance, master, orientation, pin, _, _ in rows:
+        if cells.setdefault(instance, (master, orientation)) != (master, orientation):
+            raise Unreadable(f"{path.name}: {instance} is listed with two masters or orientations")
+        if pin in pins.setdefault(instance, []):
+            raise Unreadable(f"{path.name}: {instance}/{pin} is listed twice")
+        pins[instance].append(pin)
+    lists = {}
+    for instance, names in pins.items():
+        lists.setdefault(cells[instance][0], set()).add(tuple(names))
+    for master, names in lists.items():
+        if len(names) != 1:
+            raise Unreadable(f"{path.name}: the instances of {master} list different pins")
     return rows
 
 
@@ -86,7 +97,7 @@ def read_route(path):
 # VERDICT
 def judge(access, route):
     reasons = []
-    for instance, _, pin, count, status in access:
+    for instance, _, _, pin, count, status in access:
         if count is None:
             reasons.append(f"{instance}/{pin}: no access point count ({status})")
         elif count == 0:
@@ -105,20 +116,21 @@ def judge(access, route):
 
 
 def access_table(access):
-    pins = []
-    for _, _, pin, _, _ in access:
-        if pin not in pins:
-            pins.append(pin)
-    counts = {}
+    masters = {}
     orientations = {}
-    for instance, orientation, pin, count, _ in access:
+    for instance, master, orientation, pin, count, _ in access:
         orientations[instance] = orientation
-        counts.setdefault(instance, {})[pin] = "-" if count is None else str(count)
-    width = max(len("instance"), *(len(name) for name in counts))
-    lines = ["  ".join([f"{'instance':<{width}}", "orient", *(f"{pin:>4}" for pin in pins)])]
-    for instance, row in counts.items():
-        lines.append("  ".join([f"{instance:<{width}}", f"{orientations[instance]:<6}",
-                                *(f"{row[pin]:>4}" for pin in pins)]))
+        counts = masters.setdefault(master, {}).setdefault(instance, {})
+        counts[pin] = "-" if count is None else str(count)
+    width = max(len("instance"), *(len(instance) for instance in orientations))
+    lines = []
+    for master, counts in masters.items():
+        pins = next(iter(counts.values()))
+        lines.append(master)
+        lines.append("  ".join([f"{'instance':<{width}}", "orient", *(f"{pin:>4}" for pin in pins)]))
+        for instance, row in counts.items():
+            lines.append("  ".join([f"{instance:<{width}}", f"{orientations[instance]:<6}",
+                                    *(f"{row[pin]:>{max(4, len(pin))}}" for pin in pins)]))
     return lines
 
 
@@ -151,7 +163,7 @@ def main(argv=None):
     except Unreadable as error:
         reasons.append(str(error))
 
-    print("Access points per pin of umtess__mux2tg_1, from pin_access with one mux pin connected at a time:")
+    print("Access points per pin, from pin_access with one cell pin connected at a time:")
     if access:
         print("\n".join(access_table(access)))
     if route:
