@@ -199,6 +199,29 @@ reset, because the fabric is always configured before use. Its benches write eve
 value with a 1 ns GATE edge, hold each value 50 us with D at the other level, and
 check a write one setup time before GATE falls with Q at its maximum load.
 
+The latch's Liberty takes the form of ``sky130_fd_sc_hd__dlxtp_1``: a ``latch`` group
+on IQ and IQN, arcs to Q and Q_N from D and from the rising edge of GATE, setup and
+hold of D against the falling edge of GATE, and a minimum high pulse on GATE. The
+delay tables are taken with the same load on Q and Q_N, as where the two outputs
+drive a select pair. A GATE arc starts from a stored value that an earlier GATE pulse
+wrote, with D at the other level.
+
+Setup, hold and pulse width come from a bisection of 13 steps on a 3 by 3 grid of
+GATE and D transitions (10, 140 and 1500 ps). Every bracket spans both signs and
+must fail at its low end and pass at its high end, or the run stops. A probe passes
+when Q and Q_N lie within 10% of VDD of the written rails from the settling time after
+the last edge to the end of the run, and an output that keeps its level must stay
+that close to its rail throughout. The load depends on the constraint:
+
+- Setup and pulse width are bisected with Q and Q_N at their max_capacitance, 32 fF,
+  because a slow Q writes the old level back through the feedback gate (second
+  review, case 1).
+- Hold is bisected at 0.5 fF, the lightest load of the tables, because a fast Q is
+  what carries a late D change into the loop, so the hold is greatest there.
+
+The max_capacitance of 32 fF is the last load of the delay tables, so no arc is
+extrapolated within it.
+
 Switch mux
 ~~~~~~~~~~
 

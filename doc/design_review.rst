@@ -66,7 +66,8 @@ First review
    * - A bisection that starts at zero misses the latch's negative hold time.
      - minor
      - The bracket spans both signs and a bracket whose ends agree fails.
-     - Not covered yet: the latch characterisation and its tests.
+     - ``tests/test_bisect.py`` and ``tests/test_latch.py`` (a negative bound found
+       negative, agreeing ends refused, setup against a swept deck).
    * - The hd-equivalent area used ``mux4_1`` where ``mux4_2`` is smaller.
      - serious
      - The equivalent is read per function from the kit's LEF: 609.3 um2.
@@ -116,7 +117,8 @@ Second review
      - Setup and minimum pulse width are measured with Q and Q_N at their
        max_capacitance; in the tile, on the selected LUT leaf with the tree at the
        other level.
-     - Not covered yet: the latch characterisation and a loaded-setup bench
+     - The latch characterisation bisects setup and pulse width at 32 fF on Q and
+       Q_N (``tests/test_latch.py``). Not covered yet: the loaded-setup bench
        (``plan:bench:latch_loaded_setup``).
    * - Four switch muxes on a cold fs part take about 38 ns where the macro's slow
        corner times them at about 5.6 ns.

@@ -347,3 +347,35 @@ def test_missing_edge_names_cell_corner_and_point(tmp_path):
                              r"A0=0 A1=0 S=0 S_N=1, transition 0.01 ns, load 0.0005 pF\): "
                              r"X is .* V at the end of the run, not 1.8 V"):
         core.characterise(stand_in_job(tmp_path, "stuck.spice"))
+
+
+# SESSIONS
+
+RC = "* RC low-pass, RC = 1 ns\nv1 in 0 pwl(0 0 100p 0 101p 1.8 1 1.8)\nr1 in out 1k\nc1 out 0 1p\n.end\n"
+
+
+def test_session_runs_one_command_after_another(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as session:
+        session.command("set wr_singlescale", "set wr_vecnames")
+        for stop in ("4n", "8n"):
+            session.command(f"tran 1p {stop} 0 10p", "wrdata rc.txt v(in) v(out)", "destroy all")
+            wave = measure.read_wrdata(tmp_path / "rc.txt", ["v(in)", "v(out)"])
+            assert wave["time"][-1] == pytest.approx(float(stop[0]) * 1e-9)
+        assert "x = 3" in session.command("let x = 3", "print x").replace("x = 3.0", "x = 3")
+
+
+def test_session_command_in_error_fails(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as session:
+        with pytest.raises(ngspice.SimulationError, match="no such device"):
+            session.command("alter r9 = 5")
+
+
+def test_session_on_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="Error|can't|could not|No such"):
+        ngspice.Session(".include nothing_here.sp\n.end\n", tmp_path, "missing", timeout=30)
+
+
+def test_session_that_stops_fails(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as session:
+        with pytest.raises(ngspice.SimulationError, match="stopped"):
+            session.command("quit")

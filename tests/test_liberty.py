@@ -86,3 +86,87 @@ def test_numbers():
     assert liberty.number(1.8) == "1.8"
     with pytest.raises(liberty.LibertyError):
         liberty.number(float("nan"))
+
+
+# LATCH
+
+def latch_library():
+    constraint = [[0.33, 0.34, 0.4], [0.32, 0.33, 0.39], [0.6, 0.61, 0.64]]
+    hold = [[-0.01, -0.04, -0.2], [0.0123, -0.037, -0.19], [-0.1, -0.15, -0.3]]
+    setup_table = liberty.Table("constraint_3x3", TRANSITIONS, TRANSITIONS, constraint)
+    hold_table = liberty.Table("constraint_3x3", TRANSITIONS, TRANSITIONS, hold)
+    pulse = liberty.Table("pulse_3", TRANSITIONS, (), [[0.66, 0.65, 0.45]])
+    delay = liberty.Table("delay_3x3", TRANSITIONS, LOADS, [[0.1] * 3] * 3)
+    tables = {kind: delay for kind in liberty.TABLE_KINDS}
+    data = liberty.Pin("D", "input", capacitance=0.0037,
+                       timing=[liberty.Timing("GATE", None, {"rise_constraint": setup_table,
+                                                             "fall_constraint": setup_table},
+                                              timing_type="setup_falling"),
+                               liberty.Timing("GATE", None, {"rise_constraint": hold_table,
+                                                             "fall_constraint": hold_table},
+                                              timing_type="hold_falling")])
+    gate = liberty.Pin("GATE", "input", capacitance=0.0024, clock=True,
+                       timing=[liberty.Timing("GATE", None, {"rise_constraint": pulse},
+                                              timing_type="min_pulse_width")])
+    q = liberty.Pin("Q", "output", function="IQ", max_capacitance=0.032,
+                    timing=[liberty.Timing("D", "positive_unate", tables),
+                            liberty.Timing("GATE", "non_unate", tables, timing_type="rising_edge")])
+    cell = liberty.Cell("test_latch", 8.7584, pins=[data, gate, q],
+                        latch=liberty.Latch(("IQ", "IQN"), "GATE", "D"))
+    templates = [liberty.Template("constraint_3x3", ("related_pin_transition",
+                                                     "constrained_pin_transition"),
+                                  TRANSITIONS, TRANSITIONS),
+                 liberty.Template("pulse_3", ("related_pin_transition",), TRANSITIONS)]
+    return liberty.Library("test_tt", "tt_025C_1v80", 1.8, 25, cells=[cell], templates=templates)
+
+
+def test_latch_reads_back(tmp_path):
+    path = tmp_path / "latch.lib"
+    liberty.write_file(latch_library(), path)
+    cell = liberty.read(path).cell("test_latch")
+    assert cell.latch == liberty.Latch(("IQ", "IQN"), "GATE", "D")
+    assert cell.pin("GATE").clock and not cell.pin("D").clock
+    setup, hold = cell.pin("D").timing
+    assert (setup.timing_type, hold.timing_type) == ("setup_falling", "hold_falling")
+    assert setup.sense is None and setup.related_pin == "GATE"
+    assert setup.tables["rise_constraint"].index_2 == TRANSITIONS
+    assert hold.tables["fall_constraint"].values[1] == (0.0123, -0.037, -0.19)
+    pulse = cell.pin("GATE").timing[0]
+    assert pulse.timing_type == "min_pulse_width"
+    assert pulse.tables["rise_constraint"].values == ((0.66, 0.65, 0.45),)
+    assert [(t.related_pin, t.sense, t.timing_type) for t in cell.pin("Q").timing] == \
+        [("D", "positive_unate", "combinational"), ("GATE", "non_unate", "rising_edge")]
+
+
+def test_latch_text_has_the_kit_form():
+    text = liberty.write(latch_library())
+    assert 'latch ("IQ", "IQN") {\n      enable : "GATE" ;\n      data_in : "D" ;\n    }' in text
+    assert "clock : true ;" in text
+    assert text.count("timing_sense") == 2
+    assert 'lu_table_template ("constraint_3x3") {\n    variable_1 : related_pin_transition ;\n' \
+           '    variable_2 : constrained_pin_transition ;' in text
+
+
+def test_constraints_are_apart_from_arcs(tmp_path):
+    path = tmp_path / "latch.lib"
+    liberty.write_file(latch_library(), path)
+    library = liberty.read(path)
+    assert sorted(liberty.arcs(library)) == [("test_latch", "Q", "D", None),
+                                             ("test_latch", "Q", "GATE", None)]
+    assert sorted(liberty.constraints(library)) == [
+        ("test_latch", "D", "GATE", "hold_falling"), ("test_latch", "D", "GATE", "setup_falling"),
+        ("test_latch", "GATE", "GATE", "min_pulse_width")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('      data_in : "D" ;\n', "", "enable and data_in"),
+    ('latch ("IQ", "IQN")', 'latch ("IQ")', "two variables"),
+    ("clock : true ;", "clock : maybe ;", "clock is maybe"),
+])
+def test_garbled_latch_is_refused(tmp_path, old, new, message):
+    text = liberty.write(latch_library())
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.read(path)

@@ -14,6 +14,7 @@ UNITS = {
 }
 CAPACITANCE_UNIT = "pf"
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 
 
 class LibertyError(Exception):
@@ -24,7 +25,8 @@ class LibertyError(Exception):
 
 @dataclass
 class Table:
-    """A lookup table: index_1 is input transition (ns), index_2 output load (pF)."""
+    """A lookup table: index_1 is input transition (ns), index_2 output load (pF), or for
+    a constraint the related and the constrained pin's transition (ns)."""
     template: str
     index_1: tuple
     index_2: tuple = ()
@@ -51,8 +53,8 @@ class Template:
 @dataclass
 class Timing:
     related_pin: str
-    sense: str
-    tables: dict                # kind in TABLE_KINDS -> Table
+    sense: str | None           # None for a constraint
+    tables: dict                # kind in TABLE_KINDS or CONSTRAINT_KINDS -> Table
     when: str | None = None
     timing_type: str = "combinational"
 
@@ -76,6 +78,7 @@ class Pin:
     fall_capacitance: float | None = None
     max_capacitance: float | None = None
     max_transition: float | None = None
+    clock: bool = False
     timing: list = field(default_factory=list)
     power: list = field(default_factory=list)
     related_power_pin: str | None = None
@@ -86,6 +89,13 @@ class Pin:
 class PgPin:
     name: str
     pg_type: str
+
+
+@dataclass
+class Latch:
+    variables: tuple            # the state and its inverse, as the pin functions name them
+    enable: str
+    data_in: str
 
 
 @dataclass
@@ -103,6 +113,7 @@ class Cell:
     leakage: list = field(default_factory=list)
     cell_leakage_power: float | None = None
     dont_use: str | None = None  # the reason, written as a comment
+    latch: Latch | None = None
 
     def pin(self, name):
         for pin in self.pins:
@@ -266,6 +277,11 @@ def _write_cell(w, cell):
         if leakage.when:
             w.attribute("when", _quoted(leakage.when))
         w.close()
+    if cell.latch:
+        w.open("latch", *(_quoted(name) for name in cell.latch.variables))
+        w.attribute("enable", _quoted(cell.latch.enable))
+        w.attribute("data_in", _quoted(cell.latch.data_in))
+        w.close()
     for pg in cell.pg_pins:
         w.open("pg_pin", _quoted(pg.name))
         w.attribute("pg_type", pg.pg_type)
@@ -279,6 +295,8 @@ def _write_cell(w, cell):
 def _write_pin(w, pin):
     w.open("pin", _quoted(pin.name))
     w.attribute("direction", pin.direction)
+    if pin.clock:
+        w.attribute("clock", True)
     if pin.function:
         w.attribute("function", _quoted(pin.function))
     for name in ("capacitance", "rise_capacitance", "fall_capacitance",
@@ -302,12 +320,13 @@ def _write_pin(w, pin):
     for timing in pin.timing:
         w.open("timing")
         w.attribute("related_pin", _quoted(timing.related_pin))
-        w.attribute("timing_sense", timing.sense)
+        if timing.sense:
+            w.attribute("timing_sense", timing.sense)
         w.attribute("timing_type", timing.timing_type)
         if timing.when:
             w.attribute("when", _quoted(timing.when))
             w.attribute("sdf_cond", _quoted(timing.when))
-        for kind in TABLE_KINDS:
+        for kind in TABLE_KINDS + CONSTRAINT_KINDS:
             if kind in timing.tables:
                 w.table(kind, timing.tables[kind])
         w.close()
@@ -491,6 +510,12 @@ def _read_cell(group, text):
         cell.dont_use = match.group(1) if match else "dont_use"
     for leakage in group.all("leakage_power"):
         cell.leakage.append(Leakage(float(leakage.get("value")), leakage.get("when")))
+    for latch in group.all("latch"):
+        if cell.latch:
+            raise LibertyError(f"{cell.name} has more than one latch group")
+        if len(latch.args) != 2 or latch.get("enable") is None or latch.get("data_in") is None:
+            raise LibertyError(f"{cell.name}: a latch group needs two variables, enable and data_in")
+        cell.latch = Latch(tuple(latch.args), latch.get("enable"), latch.get("data_in"))
     for pg in group.all("pg_pin"):
         cell.pg_pins.append(PgPin(pg.args[0], pg.get("pg_type")))
     for pin_group in group.all("pin"):
@@ -500,12 +525,16 @@ def _read_cell(group, text):
         for name in ("capacitance", "rise_capacitance", "fall_capacitance",
                      "max_capacitance", "max_transition"):
             setattr(pin, name, _float(pin_group, name))
+        clock = pin_group.get("clock", "false")
+        if clock not in ("true", "false"):
+            raise LibertyError(f"{cell.name} pin {pin.name}: clock is {clock}, not true or false")
+        pin.clock = clock == "true"
         for power in pin_group.all("internal_power"):
             pin.power.append(Power(power.get("related_pin"), _table(power.all("rise_power")[0]),
                                    _table(power.all("fall_power")[0]), power.get("when")))
         for timing in pin_group.all("timing"):
             tables = {table.kind: _table(table) for table in timing.groups
-                      if table.kind in TABLE_KINDS}
+                      if table.kind in TABLE_KINDS + CONSTRAINT_KINDS}
             pin.timing.append(Timing(timing.get("related_pin"), timing.get("timing_sense"),
                                      tables, timing.get("when"),
                                      timing.get("timing_type", "combinational")))
@@ -514,10 +543,23 @@ def _read_cell(group, text):
 
 
 def arcs(library):
-    """Every timing arc as ((cell, pin, related_pin, when), {kind: Table})."""
+    """Every delay arc as ((cell, pin, related_pin, when), {kind: Table})."""
     found = {}
     for cell in library.cells:
         for pin in cell.pins:
             for timing in pin.timing:
-                found[(cell.name, pin.name, timing.related_pin, timing.when)] = timing.tables
+                if timing.sense is not None:
+                    found[(cell.name, pin.name, timing.related_pin, timing.when)] = timing.tables
+    return found
+
+
+def constraints(library):
+    """Every setup, hold and pulse width as ((cell, pin, related_pin, timing_type), {kind: Table})."""
+    found = {}
+    for cell in library.cells:
+        for pin in cell.pins:
+            for timing in pin.timing:
+                if timing.sense is None:
+                    found[(cell.name, pin.name, timing.related_pin, timing.timing_type)] = \
+                        timing.tables
     return found

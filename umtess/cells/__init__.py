@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from umtess.cells import fill, mux2tg, tap
+from umtess.cells import cfglatch, fill, mux2tg, tap
 
 
 @dataclass(frozen=True)
@@ -16,6 +16,7 @@ class Cell:
     legal: str | None = None
     dont_use: str | None = None
     buffered: bool = True       # False where the inputs, not the supplies, charge the load
+    latch: dict | None = None   # enable and data_in of a latch; its outputs name IQ and IQN
 
 
 CELLS = {
@@ -25,6 +26,8 @@ CELLS = {
     mux2tg.NAME: Cell(mux2tg.NAME, mux2tg.draw, mux2tg.PORTS, inputs=mux2tg.INPUTS,
                       outputs=mux2tg.OUTPUTS, legal=mux2tg.LEGAL, dont_use=mux2tg.DONT_USE,
                       buffered=False),
+    cfglatch.NAME: Cell(cfglatch.NAME, cfglatch.draw, cfglatch.PORTS, inputs=cfglatch.INPUTS,
+                        outputs=cfglatch.OUTPUTS, latch=cfglatch.LATCH),
 }
 
 DRAWERS = {name: cell.draw for name, cell in CELLS.items()}

@@ -5,7 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from umtess import liberty
-from umtess.characterise import config, core
+from umtess.cells import CELLS
+from umtess.characterise import config, core, latch
 from umtess.characterise.core import CharacteriseError
 
 FOLDER = Path("build/characterise")
@@ -15,6 +16,8 @@ EXTRACTED = Path("build/extracted")
 def library(corner, cells, comment):
     """A liberty.Library for one corner around already characterised cells."""
     variables = ("input_net_transition", "total_output_net_capacitance")
+    cells = list(cells)
+    extra = latch.templates() if any(cell.latch for cell in cells) else []
     return liberty.Library(
         name=corner.lib.stem,
         operating_conditions=corner.name,
@@ -26,19 +29,26 @@ def library(corner, cells, comment):
                              power=True),
             liberty.Template(core.INPUT_POWER_TEMPLATE, ("input_transition_time",),
                              core.TRANSITIONS, power=True),
+            *extra,
         ],
         voltage_map={"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0},
-        cells=list(cells),
+        cells=cells,
         default_max_transition=core.TRANSITIONS[-1],
         comment=comment,
     )
 
 
 def jobs_for(setup, root):
+    """One job per cell and corner, latches first because they take longest."""
     root = Path(root)
-    return [core.Job(cell, corner, root / EXTRACTED / f"{cell}.spice", setup.models,
+    jobs = [core.Job(cell, corner, root / EXTRACTED / f"{cell}.spice", setup.models,
                      root / FOLDER / f"{cell}.{corner.name}")
             for corner in setup.corners for cell in setup.cells if core.has_devices(cell)]
+    return sorted(jobs, key=lambda job: CELLS[job.cell].latch is None)
+
+
+def run(job):
+    return (latch.characterise if CELLS[job.cell].latch else core.characterise)(job)
 
 
 def characterise(setup, root=".", jobs=None, out=None, comment=None):
@@ -51,7 +61,7 @@ def characterise(setup, root=".", jobs=None, out=None, comment=None):
                                 "run 'signoff extract signoff/central.toml' first")
     workers = max(1, min(jobs or len(os.sched_getaffinity(0)), len(work) or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(core.characterise, work))
+        done = list(pool.map(run, work))
     characterised = {(job.cell, job.corner.name): cell for job, cell in zip(work, done)}
 
     libraries = {}

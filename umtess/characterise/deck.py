@@ -65,9 +65,8 @@ def probes(inputs, outputs, supplies):
             + [f"i({source(p)})" for p in (*inputs, *supplies)])
 
 
-def deck(title, models, process, netlist, cell, ports, inputs, outputs, vdd, temp,
-         runs, statics=(), static_gmin=None):
-    """Text of a deck for a cell; each run writes NAME.txt, each static prints NAME_p = power."""
+def circuit(title, models, process, netlist, cell, ports, inputs, outputs, vdd, temp):
+    """Lines of a deck up to its control block: the cell, its supplies, sources and loads."""
     supplies = [p for p in ports if p in SUPPLIES]
     others = [p for p in ports if p not in SUPPLIES and p not in inputs and p not in outputs]
     if others:
@@ -86,23 +85,42 @@ def deck(title, models, process, netlist, cell, ports, inputs, outputs, vdd, tem
     for p in outputs:
         lines.append(f"cload_{node(p)} {node(p)} 0 0")
     lines.append(f".option {OPTIONS}")
+    return lines
 
+
+def setup_lines(saved):
+    """Control lines that every session starts with."""
+    return ["set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            f"save {' '.join(saved)}"]
+
+
+def run_lines(run, inputs, outputs, saved):
+    """Control lines of one transient, which writes NAME.txt."""
+    lines = []
+    for p in inputs:
+        lines.append(f"alter @{source(p)}[pwl] = [ {_pwl(run.waves[p])} ]")
+    for p in outputs:
+        lines.append(f"alter cload_{node(p)} = {_number(run.loads.get(p, 0.0))}")
+    step = run.step / 10
+    lines.append(f"tran {_number(step)} {_number(run.stop)} 0 {_number(run.step)}")
+    lines.append(f"wrdata {run.name}.txt {' '.join(saved)}")
+    lines.append("destroy all")
+    return lines
+
+
+def deck(title, models, process, netlist, cell, ports, inputs, outputs, vdd, temp,
+         runs, statics=(), static_gmin=None):
+    """Text of a deck for a cell; each run writes NAME.txt, each static prints NAME_p = power."""
+    lines = circuit(title, models, process, netlist, cell, ports, inputs, outputs, vdd, temp)
+    supplies = [p for p in ports if p in SUPPLIES]
+    level = {p: (vdd if SUPPLIES[p] == "vdd" else SUPPLIES[p]) for p in supplies}
     saved = probes(inputs, outputs, supplies)
-    lines += [".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=9",
-              f"save {' '.join(saved)}"]
+    lines += [".control", *setup_lines(saved)]
     for run in runs:
-        for p in inputs:
-            lines.append(f"alter @{source(p)}[pwl] = [ {_pwl(run.waves[p])} ]")
-        for p in outputs:
-            lines.append(f"alter cload_{node(p)} = {_number(run.loads.get(p, 0.0))}")
-        step = run.step / 10
-        lines.append(f"tran {_number(step)} {_number(run.stop)} 0 {_number(run.step)}")
-        lines.append(f"wrdata {run.name}.txt {' '.join(saved)}")
-        lines.append("destroy all")
+        lines += run_lines(run, inputs, outputs, saved)
 
     if statics and static_gmin is not None:
         lines.append(f"option gmin={_number(static_gmin)}")
