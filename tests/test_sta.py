@@ -51,3 +51,87 @@ def test_path_through_the_inverse_select_is_timed():
 def test_report_without_a_timed_path_fails(report):
     with pytest.raises(ValueError):
         stage_delay(report)
+
+
+# LATCH SETUP AND HOLD
+# cfglatch.lib is a hand-made case in the structure of the characterised latch,
+# with made-up numbers; the check moves to the typical Liberty once that holds
+# the latch.
+
+LATCH_LIBERTY = CASE / "cfglatch.lib"
+LATCH = "umtess__cfglatch_1"
+ENDPOINT = "Endpoint: u_latch (positive level-sensitive latch clocked by gate)"
+DATA = re.compile(r"^\s*\S+\s+\S+\s+([\^v])\s+u_latch/D \(" + LATCH + r"\)$", re.M)
+SETUP = re.compile(r"^library setup time\s+(\S+)$", re.M)
+HOLD = re.compile(r"^\s*(\S+)\s+\S+\s+library hold time$", re.M)
+
+
+def latch_checks(report):
+    """(path type, D edge, limit) of each path that report_checks printed into
+    the latch; the setup is printed negated among the time borrowing lines."""
+    paths = report.split("Startpoint: ")[1:]
+    if not paths:
+        raise ValueError(f"no path in:\n{report}")
+    found = []
+    for path in paths:
+        kind = re.search(r"^Path Type: (max|min)$", path, re.M)
+        edge = DATA.findall(path)
+        limit = (SETUP if kind and kind.group(1) == "max" else HOLD).findall(path)
+        if ENDPOINT not in path or not kind or len(edge) != 1 or len(limit) != 1:
+            raise ValueError(f"unread path:\n{path}")
+        value = float(limit[0])
+        if not math.isfinite(value):
+            raise ValueError(f"limit is {value} in:\n{path}")
+        found.append((kind.group(1), "rise" if edge[0] == "^" else "fall",
+                      -value if kind.group(1) == "max" else value))
+    return found
+
+
+def constraint(path, cell, timing_type, kind, related, constrained):
+    """A constraint table's entry at two grid points, read with the plain parser,
+    as the reader keeps no constraint table yet."""
+    top = liberty.parse(path.read_text())
+    [cell_group] = [group for group in top.all("cell") if group.args == [cell]]
+    [pin] = [group for group in cell_group.all("pin") if group.args == ["D"]]
+    [timing] = [group for group in pin.all("timing") if group.get("timing_type") == timing_type]
+    [table] = timing.all(kind)
+    index_1 = [float(x) for x in table.get("index_1")[0].split(",")]
+    index_2 = [float(x) for x in table.get("index_2")[0].split(",")]
+    values = [[float(x) for x in row.split(",")] for row in table.get("values")]
+    return values[index_1.index(related)][index_2.index(constrained)]
+
+
+def test_latch_setup_and_hold_at_d_are_the_table_entries():
+    assert shutil.which("sta"), "sta is not on PATH"
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "latch_setup.tcl")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr
+
+    # The SDC gives GATE a 0.14 ns and D a 0.01 ns edge, both grid points and
+    # unequal, so a swapped index reads another entry.
+    expected = [(path, edge, constraint(LATCH_LIBERTY, LATCH, f"{check}_falling",
+                                        f"{edge}_constraint", 0.14, 0.01))
+                for edge in ("rise", "fall")
+                for path, check in (("max", "setup"), ("min", "hold"))]
+    found = latch_checks(done.stdout)
+    assert [key[:2] for key in found] == [key[:2] for key in expected]
+    for (path, edge, limit), (_, _, table) in zip(found, expected):
+        assert limit == pytest.approx(table, abs=6e-5), f"{path} {edge}"
+    assert all(limit < 0 for path, _, limit in found if path == "min")
+
+
+@pytest.mark.parametrize("report", [
+    "No paths found.\n",
+    "Startpoint: d (input port clocked by gate)\n" + ENDPOINT + "\nPath Type: max\n"
+    "   0.0000    1.0000 ^ u_latch/D (umtess__cfglatch_1)\n",
+    "Startpoint: d (input port clocked by gate)\nEndpoint: q (output port clocked by gate)\n"
+    "Path Type: max\n   0.0000    1.0000 ^ u_latch/D (umtess__cfglatch_1)\n"
+    "library setup time                     -0.1250\n",
+    "Startpoint: d (input port clocked by gate)\n" + ENDPOINT + "\nPath Type: min\n"
+    "   0.0000   11.0000 ^ u_latch/D (umtess__cfglatch_1)\n"
+    "  nan    4.9400   library hold time\n",
+])
+def test_latch_report_without_a_check_fails(report):
+    with pytest.raises(ValueError):
+        latch_checks(report)

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from umtess import liberty
-from umtess.verilog import VerilogError, centre, delays, with_specify, write
+from umtess.verilog import VerilogError, arcs, centre, delays, specify, with_specify, write
 
 CASE = CASES / "verilog"
 
@@ -66,6 +66,176 @@ def test_missing_model_is_refused(tmp_path):
         write(tmp_path, ["twin"], typical=CASE / "two_arcs.lib", sources=tmp_path)
 
 
+# LATCH SPECIFY BLOCK
+# The reader keeps no constraint table yet, so the latch is built here as the
+# reader will return it.
+
+SLEWS = (0.01, 0.5, 1.5)
+
+
+def grid(middle):
+    """A 3 by 3 table around its middle entry, the others 0.01 apart."""
+    rows = [[round(middle + 0.01 * (3 * (i - 1) + (j - 1)), 6) for j in range(3)] for i in range(3)]
+    return liberty.Table("vio_3_3", SLEWS, SLEWS, rows)
+
+
+def delay(rise, fall):
+    return {"cell_rise": grid(rise), "cell_fall": grid(fall),
+            "rise_transition": grid(0.1), "fall_transition": grid(0.1)}
+
+
+def constraint(rise, fall):
+    return {"rise_constraint": grid(rise), "fall_constraint": grid(fall)}
+
+
+def latch():
+    d = liberty.Pin("D", "input", timing=[
+        liberty.Timing("GATE", None, constraint(0.12, 0.15), timing_type="setup_falling"),
+        liberty.Timing("GATE", None, constraint(-0.08, -0.06), timing_type="hold_falling"),
+    ])
+    width = liberty.Table("pulse_3", SLEWS, (), [(0.2, 0.21, 0.25)])
+    gate = liberty.Pin("GATE", "input", timing=[
+        liberty.Timing("GATE", None, {"rise_constraint": width}, timing_type="min_pulse_width"),
+    ])
+    q = liberty.Pin("Q", "output", "IQ", timing=[
+        liberty.Timing("D", "positive_unate", delay(0.3, 0.25)),
+        liberty.Timing("GATE", "non_unate", delay(0.4, 0.35), timing_type="rising_edge"),
+    ])
+    q_n = liberty.Pin("Q_N", "output", "IQN", timing=[
+        liberty.Timing("D", "negative_unate", delay(0.26, 0.31)),
+        liberty.Timing("GATE", "non_unate", delay(0.36, 0.41), timing_type="rising_edge"),
+    ])
+    return liberty.Cell("umtess__cfglatch_1", 8.7584, pins=[d, gate, q, q_n])
+
+
+LATCH_BLOCK = """\
+  specify
+    (D => Q) = (0.300, 0.250);
+    (D => Q_N) = (0.260, 0.310);
+    (posedge GATE => (Q +: D)) = (0.400, 0.350);
+    (posedge GATE => (Q_N -: D)) = (0.360, 0.410);
+    $setuphold(negedge GATE, negedge D, 0.150, -0.060);
+    $setuphold(negedge GATE, posedge D, 0.120, -0.080);
+    $width(posedge GATE, 0.210);
+  endspecify"""
+
+
+def test_latch_block_takes_every_middle_entry():
+    assert specify(latch()) == LATCH_BLOCK
+
+
+def test_negative_hold_stays_negative():
+    found = arcs(latch()).checks
+    assert found[("hold", "negedge", "GATE", "posedge", "D")][0].value == -0.08
+    assert "posedge D, 0.120, -0.080);" in specify(latch())
+
+
+def test_latch_delays_are_the_transparent_arcs():
+    assert delays(latch()) == {("D", "Q"): (0.3, 0.25), ("D", "Q_N"): (0.26, 0.31)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_larger_check_and_edge_delay_win_on_each_edge(reverse):
+    cell = latch()
+    d, gate, q = cell.pin("D"), cell.pin("GATE"), cell.pin("Q")
+    # setup rise 0.17 beats 0.12, fall 0.10 loses to 0.15; hold rise -0.05 beats
+    # -0.08, fall -0.09 loses to -0.06; width 0.23 beats 0.21; GATE to Q rise 0.38
+    # loses to 0.40, fall 0.37 beats 0.35
+    d.timing.append(liberty.Timing("GATE", None, constraint(0.17, 0.10), when="Q",
+                                   timing_type="setup_falling"))
+    d.timing.append(liberty.Timing("GATE", None, constraint(-0.05, -0.09), when="Q",
+                                   timing_type="hold_falling"))
+    gate.timing.append(liberty.Timing("GATE", None, {"rise_constraint": grid(0.23)},
+                                      timing_type="min_pulse_width"))
+    q.timing.append(liberty.Timing("GATE", "non_unate", delay(0.38, 0.37), when="D",
+                                   timing_type="rising_edge"))
+    if reverse:
+        for pin in cell.pins:
+            pin.timing.reverse()
+    block = specify(cell)
+    assert "$setuphold(negedge GATE, posedge D, 0.170, -0.050);" in block
+    assert "$setuphold(negedge GATE, negedge D, 0.150, -0.060);" in block
+    assert "$width(posedge GATE, 0.230);" in block
+    assert "(posedge GATE => (Q +: D)) = (0.400, 0.370);" in block
+
+
+@pytest.mark.parametrize("least, written", [(0.21, "0.210"), (0.2101, "0.2103")])
+def test_rounding_out_of_a_flat_table_writes_the_entry_whole(least, written):
+    cell = latch()
+    flat = liberty.Table("pulse_3", SLEWS, (), [(least, 0.2103, 0.211)])
+    cell.pin("GATE").timing[0].tables["rise_constraint"] = flat
+    assert f"$width(posedge GATE, {written});" in specify(cell)
+
+
+def test_latch_block_added_to_the_model():
+    text = with_specify((ROOT / "verilog" / "umtess__cfglatch_1.v").read_text(), latch())
+    assert text.endswith(LATCH_BLOCK + "\nendmodule\n`default_nettype wire\n")
+
+
+def test_latch_model_written_from_a_liberty_file(tmp_path, monkeypatch):
+    # Stands in for the reader keeping constraint tables under these names.
+    monkeypatch.setattr(liberty, "TABLE_KINDS",
+                        liberty.TABLE_KINDS + ("rise_constraint", "fall_constraint"))
+    write(tmp_path, ["umtess__cfglatch_1"], typical=CASES / "sta" / "cfglatch.lib",
+          sources=ROOT / "verilog")
+    text = (tmp_path / "umtess__cfglatch_1.v").read_text()
+    assert "  specify\n" \
+           "    (D => Q) = (0.240, 0.215);\n" \
+           "    (D => Q_N) = (0.170, 0.145);\n" \
+           "    (posedge GATE => (Q +: D)) = (0.255, 0.225);\n" \
+           "    (posedge GATE => (Q_N -: D)) = (0.190, 0.160);\n" \
+           "    $setuphold(negedge GATE, negedge D, 0.140, -0.075);\n" \
+           "    $setuphold(negedge GATE, posedge D, 0.150, -0.085);\n" \
+           "    $width(posedge GATE, 0.210);\n" \
+           "  endspecify\nendmodule\n" in text
+
+
+@pytest.mark.parametrize("pin, index, kind", [
+    ("D", 0, "rise_constraint"),
+    ("D", 0, "fall_constraint"),
+    ("D", 1, "rise_constraint"),
+    ("D", 1, "fall_constraint"),
+    ("Q", 1, "cell_fall"),
+])
+def test_missing_constraint_or_edge_table_is_refused(pin, index, kind):
+    cell = latch()
+    del cell.pin(pin).timing[index].tables[kind]
+    with pytest.raises(VerilogError, match=kind):
+        specify(cell)
+
+
+def test_pulse_width_without_a_table_is_refused():
+    cell = latch()
+    cell.pin("GATE").timing[0].tables.clear()
+    with pytest.raises(VerilogError, match="min_pulse_width has no"):
+        specify(cell)
+
+
+def test_setup_without_hold_is_refused():
+    cell = latch()
+    del cell.pin("D").timing[1]
+    with pytest.raises(VerilogError, match="no hold against negedge GATE"):
+        specify(cell)
+
+
+def test_unknown_timing_type_is_refused():
+    cell = latch()
+    cell.pin("D").timing[0].timing_type = "recovery_falling"
+    with pytest.raises(VerilogError, match="recovery_falling"):
+        specify(cell)
+
+
+def test_edge_path_without_a_unate_data_arc_is_refused():
+    cell = latch()
+    del cell.pin("Q").timing[0]
+    with pytest.raises(VerilogError, match="0 data inputs to Q"):
+        specify(cell)
+    cell = latch()
+    cell.pin("Q").timing[0].sense = "non_unate"
+    with pytest.raises(VerilogError, match="non_unate"):
+        specify(cell)
+
+
 
 # MUX STAGE MODEL IN ICARUS
 
@@ -104,3 +274,30 @@ def test_mux_model_check_fails_on_garbled_bench(tmp_path):
     bench.write_text("module garbled;\n  initial begin\nendmodule\n")
     with pytest.raises(subprocess.CalledProcessError):
         simulate(tmp_path, bench, ROOT / "verilog" / "umtess__mux2tg_1.v")
+
+
+# LATCH MODEL IN ICARUS
+# Icarus parses the timing checks but does not run them, so only the paths are
+# seen here.
+
+LATCH_STATES = {
+    "start": "x", "unwritten": "x",
+    "open_1": "1", "open_0": "0", "open_z": "x",
+    "closed_0": "0", "held_0": "0", "held_1": "1", "held_1_again": "1",
+    "x_same": "1", "x_differs": "x", "rewritten": "0", "z_differs": "x",
+}
+
+
+def test_latch_model_writes_while_gate_is_high_and_holds_while_low(tmp_path):
+    model = tmp_path / "umtess__cfglatch_1.v"
+    model.write_text(with_specify((ROOT / "verilog" / "umtess__cfglatch_1.v").read_text(), latch()))
+    text = simulate(tmp_path, CASE / "cfglatch_tb.v", model)
+    states = re.findall(r"^state (\S+) D=(\S) GATE=(\S) Q=(\S) Q_N=(\S)$", text, re.M)
+    assert [name for name, *_ in states] == list(LATCH_STATES), text
+    for name, d, gate, q, q_n in states:
+        assert q == LATCH_STATES[name], f"{name}: D={d} GATE={gate} gives Q={q}"
+        assert q_n == {"0": "1", "1": "0", "x": "x"}[q], f"{name}: Q={q} with Q_N={q_n}"
+
+    # GATE to Q rise is 0.400 and D to Q fall 0.250 in the block
+    edges = dict(re.findall(r"^edge (\S+) Q=(\S)$", text, re.M))
+    assert edges == {"gate_0.3": "0", "gate_0.5": "1", "d_0.2": "1", "d_0.3": "0"}, text
