@@ -113,7 +113,7 @@ LATCH_BLOCK = """\
     (D => Q) = (0.300, 0.250);
     (D => Q_N) = (0.260, 0.310);
     (posedge GATE => (Q +: D)) = (0.400, 0.350);
-    (posedge GATE => (Q_N -: D)) = (0.360, 0.410);
+    (posedge GATE => (Q_N : D)) = (0.360, 0.410);
     $setuphold(negedge GATE, negedge D, 0.150, -0.060);
     $setuphold(negedge GATE, posedge D, 0.120, -0.080);
     $width(posedge GATE, 0.210);
@@ -183,7 +183,7 @@ def test_latch_model_written_from_a_liberty_file(tmp_path, monkeypatch):
            "    (D => Q) = (0.240, 0.215);\n" \
            "    (D => Q_N) = (0.170, 0.145);\n" \
            "    (posedge GATE => (Q +: D)) = (0.255, 0.225);\n" \
-           "    (posedge GATE => (Q_N -: D)) = (0.190, 0.160);\n" \
+           "    (posedge GATE => (Q_N : D)) = (0.190, 0.160);\n" \
            "    $setuphold(negedge GATE, negedge D, 0.140, -0.075);\n" \
            "    $setuphold(negedge GATE, posedge D, 0.150, -0.085);\n" \
            "    $width(posedge GATE, 0.210);\n" \
@@ -301,3 +301,24 @@ def test_latch_model_writes_while_gate_is_high_and_holds_while_low(tmp_path):
     # GATE to Q rise is 0.400 and D to Q fall 0.250 in the block
     edges = dict(re.findall(r"^edge (\S+) Q=(\S)$", text, re.M))
     assert edges == {"gate_0.3": "0", "gate_0.5": "1", "d_0.2": "1", "d_0.3": "0"}, text
+
+
+# MODELS IN YOSYS
+
+@pytest.mark.parametrize("options", ["", "-lib"])
+def test_latch_model_with_its_specify_block_reads_in_yosys(tmp_path, options):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    model = tmp_path / "umtess__cfglatch_1.v"
+    model.write_text(with_specify((ROOT / "verilog" / "umtess__cfglatch_1.v").read_text(), latch()))
+    done = subprocess.run(["yosys", "-q", "-p", f"read_verilog {options} {model}; hierarchy -top umtess__cfglatch_1"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_yosys_check_fails_on_an_inverting_polarity_it_cannot_read(tmp_path):
+    model = tmp_path / "umtess__cfglatch_1.v"
+    text = with_specify((ROOT / "verilog" / "umtess__cfglatch_1.v").read_text(), latch())
+    model.write_text(text.replace("(Q_N : D)", "(Q_N -: D)"))
+    done = subprocess.run(["yosys", "-q", "-p", f"read_verilog {model}"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0

@@ -18,7 +18,9 @@ CHECKS = {
     "hold_falling": ("hold", "negedge"),
 }
 CONSTRAINTS = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
-POLARITY = {"positive_unate": "+", "negative_unate": "-"}
+# Yosys 0.69 stops at "-:" in an edge path, so an inverting data path is written with
+# no polarity ("Q_N : D"), which every reader accepts.
+POLARITY = {"positive_unate": "+", "negative_unate": ""}
 
 
 class VerilogError(Exception):
