@@ -305,13 +305,13 @@ def test_internal_energy_leaves_out_the_charged_load(cell):
 
 
 # CROSS-CHECK
-# The setup of D rising at the middle grid point, with 32 fF on Q and Q_N at tt, from the
+# The setup of D rising at the middle grid point, with Q and Q_N at max_capacitance at tt, from the
 # characteriser's bisection and from a plain deck that moves D in fixed steps and reads
 # where Q ends. The schematic stands in for the extraction; both runs simulate the same
 # netlist. Setup of D falling is about twice as long and the hold is negative, so a
 # swapped edge or sense lands far outside one step.
 
-SWEEP_PS = range(250, 451, 10)
+SWEEP_PS = range(0, 201, 10)
 
 
 def sweep_deck(models, netlist):
@@ -325,7 +325,7 @@ def sweep_deck(models, netlist):
              "vvpwr vpwr 0 1.8", "vvpb vpb 0 1.8", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
              f"vgate gate 0 pwl(0 1.8 {falls - gate_ramp / 2} 1.8 {falls + gate_ramp / 2} 0)",
              "vd d 0 0",
-             "cq q 0 32f", "cqn q_n 0 32f",
+             f"cq q 0 {latch.MAX_CAPACITANCE}p", f"cqn q_n 0 {latch.MAX_CAPACITANCE}p",
              ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 trtol=1",
              ".control", "set num_threads=1"]
     for setup in SWEEP_PS:

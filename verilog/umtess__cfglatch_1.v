@@ -28,5 +28,15 @@ module umtess__cfglatch_1 (
   // The primitives turn a stored z (D floating while transparent) into x.
   buf (Q, stored);
   not (Q_N, stored);
+
+  specify
+    (D => Q) = (0.242, 0.251);
+    (D => Q_N) = (0.170, 0.133);
+    (posedge GATE => (Q +: D)) = (0.264, 0.241);
+    (posedge GATE => (Q_N : D)) = (0.161, 0.155);
+    $setuphold(negedge GATE, negedge D, 0.141, -0.103);
+    $setuphold(negedge GATE, posedge D, 0.071, -0.032);
+    $width(posedge GATE, 0.113);
+  endspecify
 endmodule
 `default_nettype wire

@@ -27,9 +27,11 @@ CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 # A slow Q drives the old level back into the storage node through the feedback gate
 # once GATE falls, so setup and pulse width are bisected with Q and Q_N at their
 # max_capacitance. A fast Q does the opposite for hold: it passes a late D change on
-# before GATE closes, so hold is bisected at the lightest load of the tables. 32 fF is
-# the end of the delay tables, so no arc is extrapolated below it.
-MAX_CAPACITANCE = LOADS[-1]     # pF
+# before GATE closes, so hold is bisected at the lightest load of the tables.
+# max_capacitance is 4 fF, one LUT leaf (2.6 fF) and its wire. Setup grows steeply with
+# the load on Q (runs/latch_setup_load.md), so a larger limit would give setup times far
+# above what a lightly loaded latch needs.
+MAX_CAPACITANCE = LOADS[3]      # pF
 CONSTRAINT_LOADS = {"setup": MAX_CAPACITANCE, "hold": LOADS[0], "pulse": MAX_CAPACITANCE}
 
 # PASS RULE
