@@ -38,7 +38,11 @@ First review
      - serious
      - A retention bench holds each value 50 us at every corner with the data line
        at the other level; the fault ``latch_feedback_open`` must fail it.
-     - Not covered yet: the retention bench and fault, with ``umtess__cfglatch_1``.
+     - The retention bench ``latch_retention`` (rows ``latch_retention_flips`` and
+       ``latch_retention_excursion``), run on the schematic, where a copy with the
+       feedback gate tied off flips a stored 0 after 14.7 us at ss_100C_1v60
+       (``runs/latch_benches.md``). With the latch layout: the extracted run and the
+       fault ``latch_feedback_open``.
    * - A 1 through two series NMOS into the restorer is slowest at cold slow NMOS
        (6.4 ns at ss_n40C_1v60 against 1.4 ns at ss_100C_1v60), and at fs, 1.60 V,
        -40 C a first sizing read a 1 as 0.
@@ -95,7 +99,9 @@ First review
        LUT leaf pulls the storage node to about 1.2 V at ss_100C_1v60 and sf.
      - minor
      - The isolation claim is dropped and a read-disturb bench runs at every corner.
-     - Not covered yet: the read-disturb bench.
+     - The read-disturb bench ``latch_read_disturb`` (rows ``latch_read_disturb_flips``
+       and ``latch_read_disturb_excursion``), run on the schematic
+       (``runs/latch_benches.md``). With the latch layout: the extracted run.
 
 Second review
 -------------
@@ -116,8 +122,12 @@ Second review
      - Setup and minimum pulse width are measured with Q and Q_N at their
        max_capacitance; in the tile, on the selected LUT leaf with the tree at the
        other level.
-     - Not covered yet: the latch characterisation and a loaded-setup bench
-       (``plan:bench:latch_loaded_setup``).
+     - The loaded-setup bench ``latch_loaded_setup`` (row
+       ``latch_loaded_setup_errors``), which writes at every setup point of the
+       committed Liberty with Q and Q_N at max_capacitance and unloaded; its tests
+       show a 0.4 ns setup that holds unloaded and fails at 32 fF
+       (``tests/test_loaded_setup.py``). With the latch layout and its Liberty: the
+       run itself. Not covered yet: the latch characterisation.
    * - Four switch muxes on a cold fs part take about 38 ns where the macro's slow
        corner times them at about 5.6 ns.
      - serious
