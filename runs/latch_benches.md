@@ -144,6 +144,8 @@ So both retention rows fail at ss_100C_1v60, and the excursion row also fails at
 
 It has not run on a real setup table yet. On the test case `tests/cases/loaded_setup/latch.lib` (setups of 2.0 to 2.8 ns, and 0.4 ns at the fastest edges of a 1 to 0 write) at tt_025C_1v80 on the CDL, exactly one of 36 writes failed: the 0.4 ns point with 32 fF. The same point unloaded stored its value, so the bench separates the two cases of the second review. A scan with the same setup at every point (10 ps step) gave 13 failures at 0.4 ns (12 of them at 32 fF), 3 at 1.0 ns (all with 1.5 ns D edges at 32 fF) and none at 2.0 ns. Near the edge the result depends on the step: at 0.4 ns, caps of 2, 10 and 20 ps gave 13 failures and 5 ps gave 10, because those latches go metastable and resolve either way. A setup that the characteriser bisected at max_capacitance sits on that edge by construction, so this row can fail by a step's difference between the two simulations.
 
+As a trial, the latch characteriser that is not yet on this branch was run in a scratch folder on the schematic netlist (with a stand-in area, since the cell is not drawn), and the bench's measurement was run on the Liberty it wrote, again on the CDL. Its setups ran from 0.11 to 1.31 ns at tt_025C_1v80 and from 0.33 to 1.68 ns at ss_100C_1v60, with max_capacitance 32 fF. At those setups 7 of 36 writes failed at tt_025C_1v80 and 5 of 36 at ss_100C_1v60, all at 32 fF and most at the fastest GATE edge. With 10 ps added to every setup, none failed at either corner, nor with 30 ps or 100 ps added. The characteriser's constraint runs cap the step at 2.5% of the settling time, which is 169 ps at 32 fF, so its bisection ends less than 10 ps on the optimistic side of the edge that a 10 ps step finds. On a Liberty made that way this row fails.
+
 With the latch listed in a working copy, `signoff sim ... latch_loaded_setup --schematic --corner tt_025C_1v80` ran the script, which stopped with "liberty/central_tt_025C_1v80.lib holds 0 cells named umtess__cfglatch_1, not one". The script's measurement run on signoff's own header and netlist files from that run gave the same single failure on the test case.
 
 ## Not run yet
