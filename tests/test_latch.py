@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -95,6 +97,26 @@ def test_store_that_must_stand_may_not_glitch(cell, glitch, verdict):
 def test_write_must_settle_by_the_judging_time(cell, when, verdict):
     rise = lambda t: np.where(t < when, 0.0, VDD)
     assert latch.judge(wave(rise), cell, VDD, probe(0, 1)) is verdict
+
+
+# PUSH-OUT RULE
+# A write of setup or pulse width must carry each changing output past half supply by
+# its deadline; here 2.0 ns, with the settling rule met either way.
+
+@pytest.mark.parametrize("when, verdict", [(1.99e-9, True), (2.01e-9, False)])
+def test_write_must_cross_half_supply_by_its_deadline(cell, when, verdict):
+    rise = lambda t: np.where(t < when, 0.0, VDD)
+    written = probe(0, 1)
+    written.info["deadlines"] = {"Q": 2.0e-9, "Q_N": 2.0e-9}
+    assert latch.judge(wave(rise), cell, VDD, written) is verdict
+
+
+def test_deadlines_follow_the_reference_delay(cell):
+    marginal = latch.with_deadlines(latch.setup_probe(cell, VDD, "rise", 0.14, 0.14, 0.004, 0.1e-9),
+                                    {"Q": 200e-12, "Q_N": 100e-12})
+    reference = marginal.info["reference"]
+    assert marginal.info["deadlines"] == pytest.approx(
+        {"Q": reference + 220e-12, "Q_N": reference + 110e-12})
 
 
 def test_short_record_fails(cell):
@@ -305,38 +327,56 @@ def test_internal_energy_leaves_out_the_charged_load(cell):
 
 
 # CROSS-CHECK
-# The setup of D rising at the middle grid point, with Q and Q_N at max_capacitance at tt, from the
-# characteriser's bisection and from a plain deck that moves D in fixed steps and reads
-# where Q ends. The schematic stands in for the extraction; both runs simulate the same
-# netlist. Setup of D falling is about twice as long and the hold is negative, so a
-# swapped edge or sense lands far outside one step.
+# The setup of D rising at the middle grid point, with Q and Q_N at max_capacitance at tt,
+# from the characteriser's bisection and push-out rule, and from a plain deck that moves D
+# in fixed steps. The test reads the deck's records with numpy alone: a step passes when
+# Q and Q_N end at the written rails and each crosses half supply no more than 10% later
+# after D than in the write with D furthest ahead. The schematic stands in for the
+# extraction; both runs simulate the same netlist. Setup of D falling is about twice as
+# long and the hold is negative, so a swapped edge or sense lands far outside one step.
 
 SWEEP_PS = range(0, 201, 10)
+FAR_PS = 2000
+FALLS = 3e-9                    # s, GATE at half supply
 
 
 def sweep_deck(models, netlist):
     gate_ramp, data_ramp = 0.14e-9 / 0.6, 0.14e-9 / 0.6
-    falls = 1.5e-9                                       # GATE at 50%
     lines = ["* setup of D rising, swept by hand",
              f'.lib "{models}" tt',
              f'.include "{netlist}"',
              ".temp 25",
              "xdut d gate q q_n vgnd vnb vpb vpwr umtess__cfglatch_1",
              "vvpwr vpwr 0 1.8", "vvpb vpb 0 1.8", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
-             f"vgate gate 0 pwl(0 1.8 {falls - gate_ramp / 2} 1.8 {falls + gate_ramp / 2} 0)",
+             f"vgate gate 0 pwl(0 1.8 {FALLS - gate_ramp / 2} 1.8 {FALLS + gate_ramp / 2} 0)",
              "vd d 0 0",
              f"cq q 0 {latch.MAX_CAPACITANCE}p", f"cqn q_n 0 {latch.MAX_CAPACITANCE}p",
              ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 trtol=1",
-             ".control", "set num_threads=1"]
-    for setup in SWEEP_PS:
-        moves = falls - setup * 1e-12
+             ".control", "set num_threads=1", "set wr_singlescale"]
+    for setup in (*SWEEP_PS, FAR_PS):
+        moves = FALLS - setup * 1e-12
         lines += [f"alter @vd[pwl] = [ 0 0 {moves - data_ramp / 2} 0 {moves + data_ramp / 2} 1.8 ]",
-                  "tran 1p 10n 0 20p",
-                  f"let q_{setup} = v(q)[length(v(q)) - 1]",
-                  f"let qn_{setup} = v(q_n)[length(v(q_n)) - 1]",
-                  f"print q_{setup} qn_{setup}",
+                  "tran 1p 8n 0 5p",
+                  f"wrdata sweep_{setup}.txt v(q) v(q_n)",
                   "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def swept_delays(folder, setup):
+    """Q's and Q_N's final levels and half-supply crossings after D's, from one record."""
+    data = np.loadtxt(folder / f"sweep_{setup}.txt", ndmin=2)
+    time, q, q_n = data[:, 0], data[:, 1], data[:, 2]
+    moves = FALLS - setup * 1e-12
+
+    def crossing(values, rising):
+        above = values > 0.5 * VDD if rising else values < 0.5 * VDD
+        index = np.flatnonzero(above & (time > moves - 0.2e-9))
+        if not len(index):
+            return math.inf
+        k = index[0]
+        return time[k - 1] + (0.5 * VDD - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
+
+    return q[-1], q_n[-1], crossing(q, True) - moves, crossing(q_n, False) - moves
 
 
 def test_setup_against_a_hand_sweep(tmp_path):
@@ -356,20 +396,78 @@ def test_setup_against_a_hand_sweep(tmp_path):
                               list(cell.outputs), VDD, 25)
         with ngspice.Session("\n".join(lines + [".end", ""]), tmp_path / "bisect", LATCH) as session:
             prober = latch.Prober(session, cell, VDD, tmp_path / "bisect")
-            return latch.constraint(
-                lambda offset: prober.passes(latch.setup_probe(cell, VDD, "rise", 0.14, 0.14,
-                                                               latch.MAX_CAPACITANCE, offset)),
-                "setup", 0.14, 0.14, latch.MAX_CAPACITANCE, "cross-check")
+
+            def probe_at(offset):
+                return latch.setup_probe(cell, VDD, "rise", 0.14, 0.14, latch.MAX_CAPACITANCE, offset)
+            far = latch.brackets("setup", 0.14, 0.14, latch.MAX_CAPACITANCE)[1]
+            return latch.constraint(latch.writes(prober, probe_at, far, "cross-check"),
+                                    "setup", 0.14, 0.14, latch.MAX_CAPACITANCE, "cross-check")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         characterised = pool.submit(bisected)
         swept = pool.submit(ngspice.run, sweep_deck(models, netlist), tmp_path / "sweep", "sweep")
-        setup, output = characterised.result(), swept.result()
+        setup, _ = characterised.result(), swept.result()
 
-    written = [ngspice.printed(output, f"q_{ps}") > 0.9 * VDD and
-               ngspice.printed(output, f"qn_{ps}") < 0.1 * VDD for ps in SWEEP_PS]
+    _, _, q_far, q_n_far = swept_delays(tmp_path / "sweep", FAR_PS)
+    assert 0 < q_far < 1e-9 and 0 < q_n_far < 1e-9, (q_far, q_n_far)
+    written = []
+    for ps in SWEEP_PS:
+        q, q_n, q_delay, q_n_delay = swept_delays(tmp_path / "sweep", ps)
+        written.append(q > 0.9 * VDD and q_n < 0.1 * VDD
+                       and q_delay <= 1.1 * q_far and q_n_delay <= 1.1 * q_n_far)
     assert not written[0] and written[-1], f"the sweep holds no bound: {written}"
     first = next(ps for ps, ok in zip(SWEEP_PS, written) if ok)
     assert written == [ps >= first for ps in SWEEP_PS]
     assert first - 10 < setup * 1e3 <= first + 1, \
         f"bisection gives {setup * 1e3:.1f} ps, the sweep first writes at {first} ps"
+
+
+# REFERENCE DELAY OF THE PUSH-OUT RULE
+
+class Stepping(Session):
+    """Stands in for ngspice: Q steps to VDD at `when` in every probe."""
+
+    def __init__(self, folder, when):
+        super().__init__(folder, [])
+        self.when = when
+
+    def command(self, *lines):
+        runs = [line for line in lines if line.startswith("tran")]
+        if not runs:
+            return ""
+        stop = float(runs[0].split()[2])
+        time = np.linspace(0, stop, 2001)
+        q = np.interp(time, [self.when - 5e-12, self.when + 5e-12], [0.0, VDD])
+        rows = [f"{t:.12e} 0 0 {v:.6f} {VDD - v:.6f}" for t, v in zip(time, q)]
+        (self.folder / "probe.txt").write_text("time v(d) v(gate) v(q) v(q_n)\n" + "\n".join(rows))
+        return ""
+
+
+def test_reference_delay_is_read_from_the_crossing(cell, tmp_path):
+    far = latch.setup_probe(cell, VDD, "rise", 0.14, 0.14, 0.004, 1e-9)
+    when = far.info["reference"] + 150e-12
+    prober = latch.Prober(Stepping(tmp_path, when), cell, VDD, tmp_path)
+    delays = prober.delays(far)
+    assert delays["Q"] == pytest.approx(150e-12, abs=1e-13)
+    assert delays["Q_N"] == pytest.approx(150e-12, abs=1e-13)
+
+
+def test_reference_write_that_fails_is_refused(cell, tmp_path):
+    far = latch.setup_probe(cell, VDD, "rise", 0.14, 0.14, 0.004, 1e-9)
+    prober = latch.Prober(Session(tmp_path, [0.0]), cell, VDD, tmp_path)
+    with pytest.raises(measure.MeasureError, match="reference delay fails"):
+        prober.delays(far)
+
+
+# GUARD BAND
+
+@pytest.mark.parametrize("bound, expected", [(0.1, 0.1 + 0.005 + 0.005),
+                                             (-0.04, -0.04 + 0.005 + 0.002),
+                                             (0.0, 0.005)])
+def test_guard_band_makes_every_bound_later(bound, expected):
+    assert latch.guarded(bound) == pytest.approx(expected)
+    assert latch.guarded(bound) > bound
+
+
+def test_guard_band_keeps_the_order_of_bounds():
+    assert latch.guarded(-0.06) < latch.guarded(-0.05) < latch.guarded(0.05) < latch.guarded(0.06)

@@ -34,9 +34,9 @@ module umtess__cfglatch_1 (
     (D => Q_N) = (0.170, 0.133);
     (posedge GATE => (Q +: D)) = (0.264, 0.241);
     (posedge GATE => (Q_N : D)) = (0.161, 0.155);
-    $setuphold(negedge GATE, negedge D, 0.141, -0.103);
-    $setuphold(negedge GATE, posedge D, 0.071, -0.032);
-    $width(posedge GATE, 0.113);
+    $setuphold(negedge GATE, negedge D, 0.158, -0.093);
+    $setuphold(negedge GATE, posedge D, 0.102, -0.026);
+    $width(posedge GATE, 0.127);
   endspecify
 endmodule
 `default_nettype wire

@@ -39,8 +39,23 @@ CONSTRAINT_LOADS = {"setup": MAX_CAPACITANCE, "hold": LOADS[0], "pulse": MAX_CAP
 # written value gives at every sample from settle_time(load) after the last input edge
 # ends to STAY after that, and an output that already stood at its written rail stays
 # that close to it through the whole probe. A write that resolves later, or a store
-# that glitches and recovers, fails.
+# that glitches and recovers, fails. A write of setup or pulse width must also carry
+# each output that changes past half supply no later than PUSH_OUT beyond its delay in
+# a write that is not marginal (D well before GATE falls, or a long pulse), so that the
+# bound keeps clear of the metastable edge, where the result turns on the time step.
 SETTLED_SHARE = 0.1
+PUSH_OUT = 0.1
+
+# GUARD BAND
+# Near a setup bound the write turns on a race of a few ps between the storage node and
+# the closing feedback gate, so the bound moves with the simulator's options: against
+# ngspice's defaults by up to 4 ps at the 10 ps GATE edges, and by up to 12% at the
+# 1.5 ns ones (runs/latch_setup_guard.md). Writes at the bare bounds failed the
+# loaded-setup bench, which runs at ngspice's defaults, at 10 ps GATE edges. Every
+# setup, hold and pulse width in Liberty is therefore the bisected bound plus GUARD_PS
+# and GUARD_SHARE of its size.
+GUARD_PS = 5.0
+GUARD_SHARE = 0.05
 STAY = 0.5e-9                   # s
 BISECTION_STEPS = 13
 FAR = 0.2e-9                    # s, from a finished GATE edge to the D edge at the failing end
@@ -356,8 +371,10 @@ def setup_probe(latch, vdd, data_edge, gate_ns, data_ns, load_pf, offset):
     moves = falls - offset
     edges = [Edge(latch.enable, falls - gate / 2, gate, 0),
              Edge(latch.data, moves - data / 2, data, 1 - old)]
-    return _probe(latch, vdd, {latch.data: old, latch.enable: 1}, edges, load_pf, old, 1 - old,
-                  max(gate_ns, data_ns))
+    probe = _probe(latch, vdd, {latch.data: old, latch.enable: 1}, edges, load_pf, old, 1 - old,
+                   max(gate_ns, data_ns))
+    probe.info.update(reference=moves, reference_start=moves - data / 2)
+    return probe
 
 
 def hold_probe(latch, vdd, data_edge, gate_ns, data_ns, load_pf, offset):
@@ -377,7 +394,18 @@ def pulse_probe(latch, vdd, written, gate_ns, load_pf, width):
     initial, edges, begin = prepared(latch, (written, 0, 1 - written))
     gate = ramp_time(gate_ns)
     edges += pulse(latch.enable, begin + gate + max(width, 0) / 2, width, gate)
-    return _probe(latch, vdd, initial, edges, load_pf, 1 - written, written, gate_ns)
+    probe = _probe(latch, vdd, initial, edges, load_pf, 1 - written, written, gate_ns)
+    probe.info.update(reference=begin + gate, reference_start=begin + gate / 2)
+    return probe
+
+
+def with_deadlines(probe, delays):
+    """The probe with the push-out rule: each output in `delays` (s from the reference
+    input's half-supply crossing, in a write that is not marginal) must be past half
+    supply by PUSH_OUT beyond it."""
+    probe.info["deadlines"] = {output: probe.info["reference"] + (1 + PUSH_OUT) * delay
+                               for output, delay in delays.items()}
+    return probe
 
 
 def _probe(latch, vdd, initial, edges, load_pf, stored, written, transition_ns):
@@ -412,6 +440,34 @@ class Prober:
         session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=9")
 
     def passes(self, probe):
+        return judge(self.simulate(probe), self.latch, self.vdd, probe)
+
+    def delays(self, probe):
+        """Each changing output's half-supply crossing after the probe's reference input's,
+        in a probe that must pass."""
+        wave = self.simulate(probe)
+        if not judge(wave, self.latch, self.vdd, probe):
+            raise measure.MeasureError("the write that sets the reference delay fails")
+        time = wave["time"]
+        found = {}
+        for output in self.latch.outputs:
+            level = self.latch.output_level(output, (probe.written, 0, probe.written))
+            if level == self.latch.output_level(output, (probe.info["stored"], 0,
+                                                         probe.info["stored"])):
+                continue
+            crossed = measure.crossing(time, wave[f"v({decks.node(output)})"], 0.5 * self.vdd,
+                                       "rise" if level else "fall",
+                                       after=probe.info["reference_start"])
+            delay = crossed - probe.info["reference"]
+            if not delay > 0:
+                raise measure.MeasureError(f"{output} crosses half supply {delay:.4g} s after "
+                                           "the reference input")
+            found[output] = delay
+        if not found:
+            raise measure.MeasureError("no output changes in the reference write")
+        return found
+
+    def simulate(self, probe):
         self.count += 1
         name = "probe"
         loads = {output: probe.info["load"] * 1e-12 for output in self.latch.outputs}
@@ -420,8 +476,7 @@ class Prober:
         path = self.folder / f"{name}.txt"
         path.unlink(missing_ok=True)
         self.session.command(*lines)
-        wave = measure.read_wrdata(path, self.names)
-        return judge(wave, self.latch, self.vdd, probe)
+        return measure.read_wrdata(path, self.names)
 
 
 def judge(wave, latch, vdd, probe):
@@ -431,9 +486,16 @@ def judge(wave, latch, vdd, probe):
         raise measure.MeasureError(f"the record ends at {time[-1]:.4g} s, not {probe.stop:.4g} s")
     written = (probe.written, 0, probe.written)
     start = time[0] if probe.info["stored"] == probe.written else probe.judged_from
-    return all(settled(time, wave[f"v({decks.node(output)})"],
+    if not all(settled(time, wave[f"v({decks.node(output)})"],
                        latch.output_level(output, written) * vdd, vdd, start)
-               for output in latch.outputs)
+               for output in latch.outputs):
+        return False
+    for output, deadline in probe.info.get("deadlines", {}).items():
+        level = latch.output_level(output, written)
+        value = at(time, wave[f"v({decks.node(output)})"], deadline)
+        if (value > 0.5 * vdd) != bool(level):
+            return False
+    return True
 
 
 def constraint(passes_at, kind, gate_ns, data_ns, load_pf, where):
@@ -443,6 +505,21 @@ def constraint(passes_at, kind, gate_ns, data_ns, load_pf, where):
         return bisect(passes_at, low, high, BISECTION_STEPS) * 1e9
     except (BisectError, measure.MeasureError, ngspice.SimulationError) as error:
         raise CharacteriseError(f"{where}: {error}") from None
+
+
+def guarded(bound_ns):
+    """A bisected bound in ns, made later by the guard band, as Liberty gives it."""
+    return bound_ns + GUARD_PS * 1e-3 + GUARD_SHARE * abs(bound_ns)
+
+
+def writes(prober, make, far, where):
+    """passes_at(x) for the write make(x) under the push-out rule, whose reference delays
+    come from make(far), the passing end of the bracket."""
+    try:
+        delays = prober.delays(make(far))
+    except (measure.MeasureError, ngspice.SimulationError) as error:
+        raise CharacteriseError(f"{where}: the reference write: {error}") from None
+    return lambda x: prober.passes(with_deadlines(make(x), delays))
 
 
 def constraints(prober, where):
@@ -456,12 +533,20 @@ def constraints(prober, where):
             for gate_ns in CONSTRAINT_TRANSITIONS:
                 row = []
                 for data_ns in CONSTRAINT_TRANSITIONS:
-                    def passes_at(offset, make=make, edge=edge, gate_ns=gate_ns, data_ns=data_ns,
-                                  load=load):
-                        return prober.passes(make(latch, vdd, edge, gate_ns, data_ns, load, offset))
-                    row.append(constraint(passes_at, kind, gate_ns, data_ns, load,
-                                          f"{where}: {kind} of {latch.data} {edge}, {latch.enable} "
-                                          f"{gate_ns} ns, {latch.data} {data_ns} ns"))
+                    text = (f"{where}: {kind} of {latch.data} {edge}, {latch.enable} "
+                            f"{gate_ns} ns, {latch.data} {data_ns} ns")
+
+                    def probe_at(offset, make=make, edge=edge, gate_ns=gate_ns, data_ns=data_ns,
+                                 load=load):
+                        return make(latch, vdd, edge, gate_ns, data_ns, load, offset)
+                    if kind == "setup":
+                        far = brackets(kind, gate_ns, data_ns, load)[1]
+                        passes_at = writes(prober, probe_at, far, text)
+                    else:
+                        def passes_at(offset, probe_at=probe_at):
+                            return prober.passes(probe_at(offset))
+                    row.append(guarded(constraint(passes_at, kind, gate_ns, data_ns, load,
+                                                  text)))
                 rows.append(row)
             found[(kind, edge)] = rows
     widths = []
@@ -469,12 +554,14 @@ def constraints(prober, where):
     for gate_ns in CONSTRAINT_TRANSITIONS:
         written = []
         for value in (0, 1):
-            def passes_at(width, value=value, gate_ns=gate_ns, load=load):
-                return prober.passes(pulse_probe(latch, vdd, value, gate_ns, load, width))
-            written.append(constraint(passes_at, "pulse", gate_ns, gate_ns, load,
-                                      f"{where}: pulse width writing {value}, {latch.enable} "
-                                      f"{gate_ns} ns"))
-        widths.append(greatest_width(written))
+            text = f"{where}: pulse width writing {value}, {latch.enable} {gate_ns} ns"
+
+            def probe_at(width, value=value, gate_ns=gate_ns, load=load):
+                return pulse_probe(latch, vdd, value, gate_ns, load, width)
+            far = brackets("pulse", gate_ns, gate_ns, load)[1]
+            written.append(constraint(writes(prober, probe_at, far, text), "pulse", gate_ns,
+                                      gate_ns, load, text))
+        widths.append(guarded(greatest_width(written)))
     found["pulse"] = widths
     return found
 
