@@ -10,8 +10,8 @@ drawn shapes, a Verilog model whose specify block comes from the typical Liberty
 Liberty characterised by ``umtess/characterise/`` on the netlist of
 ``signoff extract``.
 
-Built so far are the tap cell, the two fill cells and the transmission-gate mux stage,
-with the central sign-off configuration at two corners. Everything else below is
+Built so far are the tap cell, the two fill cells, the transmission-gate mux stage and
+the configuration latch, with the central sign-off configuration at two corners. Everything else below is
 planned, and each planned part stands as a row in ``signoff/pending``.
 
 Leaf template
@@ -211,16 +211,29 @@ GATE and D transitions (10, 140 and 1500 ps). Every bracket spans both signs and
 must fail at its low end and pass at its high end, or the run stops. A probe passes
 when Q and Q_N lie within 10% of VDD of the written rails from the settling time after
 the last edge to the end of the run, and an output that keeps its level must stay
-that close to its rail throughout. The load depends on the constraint:
+that close to its rail throughout. A write of setup or pulse width must also carry
+each changing output past half supply no more than 10% later than a write that is
+not marginal, which keeps the bound clear of the metastable edge. Every bound then
+gets a guard band of 5 ps and 5% of its size, because near the bound the write turns
+on a race of a few ps that moves with the simulator's options
+(``runs/latch_setup_guard.md``). The load depends on the constraint:
 
-- Setup and pulse width are bisected with Q and Q_N at their max_capacitance, 32 fF,
-  because a slow Q writes the old level back through the feedback gate (second
-  review, case 1).
+- Setup and pulse width are bisected with Q and Q_N at their max_capacitance, because
+  a slow Q writes the old level back through the feedback gate (second review,
+  case 1).
 - Hold is bisected at 0.5 fF, the lightest load of the tables, because a fast Q is
   what carries a late D change into the loop, so the hold is greatest there.
 
-The max_capacitance of 32 fF is the last load of the delay tables, so no arc is
-extrapolated within it.
+The max_capacitance of Q and Q_N is 4 fF, one LUT leaf (2.6 fF on A0 of the mux
+stage) and its wire. Setup rises steeply with the load on Q (``runs/latch_setup_load.md``),
+so a larger rating would give every user of the cell setup times several times what a
+lightly loaded latch needs. signoff's arcs check simulates setup with 0.5 fF on the
+outputs, where the latch writes more than 30% inside the 4 fF table at one grid point
+at tt_025C_1v80; that item stands open in ``signoff/pending`` as a tool row, and the
+loaded-setup bench stands in for it at the rated load.
+
+The latch is nine sites wide (9.8532 um2, 0.656 of ``sky130_fd_sc_hd__dlxtp_1``);
+``doc/leaf_template.rst`` gives its layout.
 
 Switch mux
 ~~~~~~~~~~

@@ -39,10 +39,9 @@ First review
      - A retention bench holds each value 50 us at every corner with the data line
        at the other level; the fault ``latch_feedback_open`` must fail it.
      - The retention bench ``latch_retention`` (rows ``latch_retention_flips`` and
-       ``latch_retention_excursion``), run on the schematic, where a copy with the
-       feedback gate tied off flips a stored 0 after 14.7 us at ss_100C_1v60
-       (``runs/latch_benches.md``). With the latch layout: the extracted run and the
-       fault ``latch_feedback_open``.
+       ``latch_retention_excursion``) at both corners on the extracted latch, and the
+       fault ``latch_feedback_open``, which the faults check finds caught by
+       ``latch_retention_flips`` at ss_100C_1v60 (``runs/latch_benches.md``).
    * - A 1 through two series NMOS into the restorer is slowest at cold slow NMOS
        (6.4 ns at ss_n40C_1v60 against 1.4 ns at ss_100C_1v60), and at fs, 1.60 V,
        -40 C a first sizing read a 1 as 0.
@@ -101,8 +100,8 @@ First review
      - minor
      - The isolation claim is dropped and a read-disturb bench runs at every corner.
      - The read-disturb bench ``latch_read_disturb`` (rows ``latch_read_disturb_flips``
-       and ``latch_read_disturb_excursion``), run on the schematic
-       (``runs/latch_benches.md``). With the latch layout: the extracted run.
+       and ``latch_read_disturb_excursion``) at both corners on the extracted latch
+       (``runs/latch_benches.md``). The skewed corners ran on the schematic only.
 
 Second review
 -------------

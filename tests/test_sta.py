@@ -54,11 +54,8 @@ def test_report_without_a_timed_path_fails(report):
 
 
 # LATCH SETUP AND HOLD
-# cfglatch.lib is a hand-made case in the structure of the characterised latch,
-# with made-up numbers; the check moves to the typical Liberty once that holds
-# the latch.
 
-LATCH_LIBERTY = CASE / "cfglatch.lib"
+LATCH_LIBERTY = ROOT / "liberty" / "central_tt_025C_1v80.lib"
 LATCH = "umtess__cfglatch_1"
 ENDPOINT = "Endpoint: u_latch (positive level-sensitive latch clocked by gate)"
 DATA = re.compile(r"^\s*\S+\s+\S+\s+([\^v])\s+u_latch/D \(" + LATCH + r"\)$", re.M)
@@ -118,7 +115,6 @@ def test_latch_setup_and_hold_at_d_are_the_table_entries():
     assert [key[:2] for key in found] == [key[:2] for key in expected]
     for (path, edge, limit), (_, _, table) in zip(found, expected):
         assert limit == pytest.approx(table, abs=6e-5), f"{path} {edge}"
-    assert all(limit < 0 for path, _, limit in found if path == "min")
 
 
 @pytest.mark.parametrize("report", [

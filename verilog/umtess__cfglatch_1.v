@@ -35,7 +35,7 @@ module umtess__cfglatch_1 (
     (posedge GATE => (Q +: D)) = (0.264, 0.241);
     (posedge GATE => (Q_N : D)) = (0.161, 0.155);
     $setuphold(negedge GATE, negedge D, 0.158, -0.093);
-    $setuphold(negedge GATE, posedge D, 0.102, -0.026);
+    $setuphold(negedge GATE, posedge D, 0.119, -0.026);
     $width(posedge GATE, 0.127);
   endspecify
 endmodule

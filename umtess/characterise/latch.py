@@ -26,13 +26,15 @@ CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 
 # A slow Q drives the old level back into the storage node through the feedback gate
 # once GATE falls, so setup and pulse width are bisected with Q and Q_N at their
-# max_capacitance. A fast Q does the opposite for hold: it passes a late D change on
-# before GATE closes, so hold is bisected at the lightest load of the tables.
+# max_capacitance. At the lightest load the push-out rule is the tighter one for some
+# points, so they are bisected there too and the worse bound is kept. A fast Q passes
+# a late D change on before GATE closes, so hold is bisected at the lightest load.
 # max_capacitance is 4 fF, one LUT leaf (2.6 fF) and its wire. Setup grows steeply with
 # the load on Q (runs/latch_setup_load.md), so a larger limit would give setup times far
 # above what a lightly loaded latch needs.
 MAX_CAPACITANCE = LOADS[3]      # pF
-CONSTRAINT_LOADS = {"setup": MAX_CAPACITANCE, "hold": LOADS[0], "pulse": MAX_CAPACITANCE}
+CONSTRAINT_LOADS = {"setup": (LOADS[0], MAX_CAPACITANCE), "hold": (LOADS[0],),
+                    "pulse": (LOADS[0], MAX_CAPACITANCE)}
 
 # PASS RULE
 # A probe passes when Q and Q_N are within SETTLED_SHARE of VDD from the rails that the
@@ -527,40 +529,42 @@ def constraints(prober, where):
     latch, vdd = prober.latch, prober.vdd
     found = {}
     for kind, make in (("setup", setup_probe), ("hold", hold_probe)):
-        load = CONSTRAINT_LOADS[kind]
         for edge in ("rise", "fall"):
             rows = []
             for gate_ns in CONSTRAINT_TRANSITIONS:
                 row = []
                 for data_ns in CONSTRAINT_TRANSITIONS:
-                    text = (f"{where}: {kind} of {latch.data} {edge}, {latch.enable} "
-                            f"{gate_ns} ns, {latch.data} {data_ns} ns")
+                    bounds = []
+                    for load in CONSTRAINT_LOADS[kind]:
+                        text = (f"{where}: {kind} of {latch.data} {edge}, {latch.enable} "
+                                f"{gate_ns} ns, {latch.data} {data_ns} ns, load {load} pF")
 
-                    def probe_at(offset, make=make, edge=edge, gate_ns=gate_ns, data_ns=data_ns,
-                                 load=load):
-                        return make(latch, vdd, edge, gate_ns, data_ns, load, offset)
-                    if kind == "setup":
-                        far = brackets(kind, gate_ns, data_ns, load)[1]
-                        passes_at = writes(prober, probe_at, far, text)
-                    else:
-                        def passes_at(offset, probe_at=probe_at):
-                            return prober.passes(probe_at(offset))
-                    row.append(guarded(constraint(passes_at, kind, gate_ns, data_ns, load,
-                                                  text)))
+                        def probe_at(offset, make=make, edge=edge, gate_ns=gate_ns,
+                                     data_ns=data_ns, load=load):
+                            return make(latch, vdd, edge, gate_ns, data_ns, load, offset)
+                        if kind == "setup":
+                            far = brackets(kind, gate_ns, data_ns, load)[1]
+                            passes_at = writes(prober, probe_at, far, text)
+                        else:
+                            def passes_at(offset, probe_at=probe_at):
+                                return prober.passes(probe_at(offset))
+                        bounds.append(constraint(passes_at, kind, gate_ns, data_ns, load, text))
+                    row.append(guarded(worst(bounds)))
                 rows.append(row)
             found[(kind, edge)] = rows
     widths = []
-    load = CONSTRAINT_LOADS["pulse"]
     for gate_ns in CONSTRAINT_TRANSITIONS:
         written = []
-        for value in (0, 1):
-            text = f"{where}: pulse width writing {value}, {latch.enable} {gate_ns} ns"
+        for load in CONSTRAINT_LOADS["pulse"]:
+            for value in (0, 1):
+                text = (f"{where}: pulse width writing {value}, {latch.enable} {gate_ns} ns, "
+                        f"load {load} pF")
 
-            def probe_at(width, value=value, gate_ns=gate_ns, load=load):
-                return pulse_probe(latch, vdd, value, gate_ns, load, width)
-            far = brackets("pulse", gate_ns, gate_ns, load)[1]
-            written.append(constraint(writes(prober, probe_at, far, text), "pulse", gate_ns,
-                                      gate_ns, load, text))
+                def probe_at(width, value=value, gate_ns=gate_ns, load=load):
+                    return pulse_probe(latch, vdd, value, gate_ns, load, width)
+                far = brackets("pulse", gate_ns, gate_ns, load)[1]
+                written.append(constraint(writes(prober, probe_at, far, text), "pulse", gate_ns,
+                                          gate_ns, load, text))
         widths.append(guarded(greatest_width(written)))
     found["pulse"] = widths
     return found

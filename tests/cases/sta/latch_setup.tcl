@@ -1,4 +1,4 @@
-read_liberty tests/cases/sta/cfglatch.lib
+read_liberty liberty/central_tt_025C_1v80.lib
 read_verilog tests/cases/sta/latch_setup.v
 link_design latch_setup
 read_sdc tests/cases/sta/latch_setup.sdc

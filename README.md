@@ -30,7 +30,7 @@ that holds the sky130A kit, which comes with the machine image (there, /opt/pdk)
 |---|---|
 | `make` | draws every cell (`build/gds`), writes LEF (`build/lef`), extracts the cells with `signoff extract`, characterises them at both corners (`build/liberty`), writes the Verilog with its specify block (`build/verilog`) and the area report (`runs/area_central.md`) |
 | `make check` | builds as `make` does, makes the test venv in `build/venv` with pytest, runs the tests, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
-| `make pin-access` | writes the LEF and routes one of each row cell with OpenROAD on met1 to met3, then passes only if the router reaches every mux pin with no DRC violation (`runs/pin_access.md`) |
+| `make pin-access` | writes the LEF and routes four mux stages and four latches in every orientation with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
 
 `make views` copies freshly built LEF, Liberty and Verilog over the committed ones
 after a change that moves them; sign-off compares the two in its `rebuilt` check.
@@ -52,7 +52,17 @@ Its last line is the verdict.
 
 `signoff/pending` also holds every cell, bench, fault and corner of the design that
 is not built yet, so it is empty only when all of them are. At present the
-central configuration ends `SIGNOFF OPEN`, because its routed block does not exist yet.
+central configuration ends `SIGNOFF OPEN`: its routed block does not exist yet, and
+one setup item of the latch stands as a tool row, because signoff simulates setup with
+0.5 fF on Q and Q_N while the latch's setup is characterised at their 4 fF rating.
+
+The benches of the latch (retention, read disturbance, write and loaded setup) are
+rows of `signoff/central.toml`, and the planted fault `latch_feedback_open`
+(`tests/faults/`) must make the retention row fail, which the faults check confirms.
+Two scripts in `benches/` are studies of our own, not sign-off: `latch_setup_load.py`
+(setup against the load on Q, `runs/latch_setup_load.md`) and `latch_setup_guard.py`
+(the setup bounds under other ngspice options, `runs/latch_setup_guard.md`). Each runs
+after `make`, from the project's root.
 
 ## Cells
 
@@ -62,9 +72,12 @@ central configuration ends `SIGNOFF OPEN`, because its routed block does not exi
 | `umtess__fill_1` | 1 | 1.0948 | rails, well and implants |
 | `umtess__fill_2` | 2 | 2.1896 | rails, well and implants |
 | `umtess__mux2tg_1` | 4 | 4.3792 | X = S ? A1 : A0, two transmission gates, S and S_N a legal pair with arcs from both, unbuffered (`dont_use`) |
+| `umtess__cfglatch_1` | 9 | 9.8532 | static latch, transparent while GATE is high, Q and Q_N both nodes of the storage loop, rated for 4 fF on each output |
 
 The mux stage is 0.389 of the area of `sky130_fd_sc_hd__mux2_1`, which also holds a
-select inverter and an output buffer (`runs/area_central.md`).
+select inverter and an output buffer. The latch is 0.656 of the area of
+`sky130_fd_sc_hd__dlxtp_1`, which buffers D and drives Q from an output inverter
+(`runs/area_central.md`).
 
 Our site `umtess_7t` is 2.38 um high and the kit's `unithd` is 2.72 um, so our cells
 cannot share rows with sky130_fd_sc_hd cells. OpenROAD refuses a floorplan with both

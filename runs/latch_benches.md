@@ -1,8 +1,25 @@
-# Configuration latch benches: schematic runs
+# Configuration latch benches
 
-The configuration latch `umtess__cfglatch_1` has four sign-off benches in `signoff/central.toml`: retention, read disturbance, write and loaded setup. The first three were run at every corner below. The loaded-setup bench reads its setup times from the committed Liberty, which does not hold the latch yet, so it has only been run on a Liberty file of our own (below). These are schematic runs, made before extraction. The latch has no layout yet, so every figure below comes from the hand-written CDL (`cdl/umtess__cfglatch_1.cdl`, and `cdl/umtess__mux2tg_1.cdl` for the LUT path) in plain ngspice. The CDL has no junction areas and no wiring, so the storage node and the tree nodes carry less capacitance than they will after extraction. The extracted runs are still to come, with the latch layout.
+The configuration latch `umtess__cfglatch_1` has four sign-off benches in `signoff/central.toml`: retention, read disturbance, write and loaded setup. The section below gives the sign-off run on the extracted layout. The sections after it are the schematic runs made while the layout was drawn, in plain ngspice on the hand-written CDL (`cdl/umtess__cfglatch_1.cdl`, and `cdl/umtess__mux2tg_1.cdl` for the LUT path). The CDL has no junction areas and no wiring, so there the storage node and the tree nodes carry less capacitance than after extraction.
 
-## How the decks were run
+## Sign-off run on the extracted layout
+
+`signoff run signoff/central.toml` ran every row at both corners of the configuration on the netlists of `signoff extract`, with the committed Liberty for the loaded-setup bench. The figures are from `build/signoff/central/spec/values.csv` of that run.
+
+| row | limit | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| `latch_retention_flips` | at most 0 | 0 | 0 |
+| `latch_retention_excursion` | at most 100 mV | 27.0 mV | 28.1 mV |
+| `latch_read_disturb_flips` | at most 0 | 0 | 0 |
+| `latch_read_disturb_excursion` | at most 600 mV | 454.2 mV | 339.2 mV |
+| `latch_write_errors` | at most 0 | 0 | 0 |
+| `latch_loaded_setup_errors` | at most 0 | 0 of 36 | 0 of 36 |
+
+The faults check planted `latch_feedback_open` (`tests/faults/latch_feedback_open.patch`, the feedback gate cut off from Q in the schematic and the layout script) and ran `latch_retention_flips` alone on it: 1 flip at ss_100C_1v60, so the row catches the fault. The loaded-setup row failed on the first Liberty of the extracted latch (5 writes at tt_025C_1v80 and 10 at ss_100C_1v60, then 2 and 1 after the push-out rule), because a write at the bare bisected bound turns on the simulator's options. The characteriser now adds a guard band (`runs/latch_setup_guard.md`), after which every write stores.
+
+The skewed corners and ss_n40C_1v60 are not in the configuration, so signoff has not run these rows there.
+
+## How the schematic decks were run
 
 Each deck was run the way signoff runs it. A header was placed after the deck's title line, and the rest of the deck was left unchanged:
 
@@ -144,13 +161,10 @@ So both retention rows fail at ss_100C_1v60, and the excursion row also fails at
 
 It has not run on a real setup table yet. On the test case `tests/cases/loaded_setup/latch.lib` (setups of 2.0 to 2.8 ns, and 0.4 ns at the fastest edges of a 1 to 0 write) at tt_025C_1v80 on the CDL, exactly one of 36 writes failed: the 0.4 ns point with 32 fF. The same point unloaded stored its value, so the bench separates the two cases of the second review. A scan with the same setup at every point (10 ps step) gave 13 failures at 0.4 ns (12 of them at 32 fF), 3 at 1.0 ns (all with 1.5 ns D edges at 32 fF) and none at 2.0 ns. Near the edge the result depends on the step: at 0.4 ns, caps of 2, 10 and 20 ps gave 13 failures and 5 ps gave 10, because those latches go metastable and resolve either way. A setup that the characteriser bisected at max_capacitance sits on that edge by construction, so this row can fail by a step's difference between the two simulations.
 
-As a trial, the latch characteriser that is not yet on this branch was run in a scratch folder on the schematic netlist (with a stand-in area, since the cell is not drawn), and the bench's measurement was run on the Liberty it wrote, again on the CDL. Its setups ran from 0.11 to 1.31 ns at tt_025C_1v80 and from 0.33 to 1.68 ns at ss_100C_1v60, with max_capacitance 32 fF. At those setups 7 of 36 writes failed at tt_025C_1v80 and 5 of 36 at ss_100C_1v60, all at 32 fF and most at the fastest GATE edge. With 10 ps added to every setup, none failed at either corner, nor with 30 ps or 100 ps added. The characteriser's constraint runs cap the step at 2.5% of the settling time, which is 169 ps at 32 fF, so its bisection ends less than 10 ps on the optimistic side of the edge that a 10 ps step finds. On a Liberty made that way this row fails.
+As a trial, the latch characteriser that is not yet on this branch was run in a scratch folder on the schematic netlist (with a stand-in area, since the cell is not drawn), and the bench's measurement was run on the Liberty it wrote, again on the CDL. Its setups ran from 0.11 to 1.31 ns at tt_025C_1v80 and from 0.33 to 1.68 ns at ss_100C_1v60, with max_capacitance 32 fF. At those setups 7 of 36 writes failed at tt_025C_1v80 and 5 of 36 at ss_100C_1v60, all at 32 fF and most at the fastest GATE edge. With 10 ps added to every setup, none failed at either corner, nor with 30 ps or 100 ps added. The characteriser's constraint runs cap the step at 2.5% of the settling time, which is 169 ps at 32 fF, and the step was first taken for the cause. On the extracted latch at 4 fF it was not: at the failing point of tt_025C_1v80 (D falling, GATE 10 ps, D 140 ps) the characteriser's probe gave the same verdicts at steps of 43, 5 and 1 ps around the bound, and the difference came from the ngspice options (`runs/latch_setup_guard.md`).
 
 With the latch listed in a working copy, `signoff sim ... latch_loaded_setup --schematic --corner tt_025C_1v80` ran the script, which stopped with "liberty/central_tt_025C_1v80.lib holds 0 cells named umtess__cfglatch_1, not one". The script's measurement run on signoff's own header and netlist files from that run gave the same single failure on the test case.
 
 ## Not run yet
 
-- The extracted runs, once the latch layout labels STORE in its top cell.
-- The planted fault `latch_feedback_open` through signoff.
-- The loaded-setup bench on the latch's own Liberty.
 - The skewed corners and ss_n40C_1v60 through signoff, which the configuration does not hold yet.
