@@ -174,7 +174,7 @@ contacts, and Q_N reaches the feedback inverter's pad along an li1 run above tha
 pad. Because the STORE run passes between Q's two contacts and the feedback gate's
 GATE pad cannot reach GATE in li1, two nets use met1: Q joins its NMOS and PMOS
 contacts with a vertical met1 strap, and GATE runs from the feedback gate's pad to
-the inverter's pad on the met1 track at y = 1.26 um. Both are pins in the LEF, so
+the inverter's pad along y = 1.26 um, over the met1 track at 1.19 um. Both are pins in the LEF, so
 the cell has no obstruction. The pads at the top of the band sit licon.9 below
 psdm, and their li1 is enclosed sideways so that it keeps li.3 from the STORE run.
 
