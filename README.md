@@ -89,21 +89,22 @@ drawn.
 
 CI must end within 60 minutes on a 2-core machine. That splits into build and
 characterisation 20 minutes, routed blocks 10, sign-off 20, tests 5 and a margin
-of 5. Measured on 2026-12-19 on this 8-core machine, each from a fresh clone, and
+of 5. Measured on 2026-12-20 on this 8-core machine, each from a fresh clone, and
 with the same runs held to two cores by `taskset -c 0,1`:
 
 | command | all 8 cores | 2 cores |
 |---|---|---|
-| `make` | 30 s | 29 s |
-| `make check` (build, test venv, tests, sign-off) | 57 s | 68 s |
-| `.ci/run` (tool checks, then `make check`) | 58 s | 68 s |
+| `make` | 168 s | 189 s |
+| `.ci/run` (tool checks, then `make check`: build, test venv, tests, sign-off) | 261 s | 331 s |
 
-Characterisation is about 25 s of `make`: one ngspice session per cell and corner,
-each of which loads the models once (about 7 s) and then loops over the table points.
-The S_N arcs share the transients of the S arcs, so they added no simulation. The
-tests took 11 s on all cores and 10 s on two, including the OpenROAD pin-access runs,
-Icarus and OpenSTA; one more pin-access test, added after the table was measured,
-brought them to 14 s on all cores, and that fresh-clone `.ci/run` took 71 s. A whole sign-off run on its own took 12 s on all cores and 19 s
-on two. Making the test venv downloads pytest, which varied by several seconds between
-runs. `make pin-access` takes about 3 s and is not part of `make check`. There is no
-routed block yet.
+Characterisation is most of `make`: 141 to 163 s on all cores and 174 to 183 s on two.
+It runs one ngspice session per cell and corner, each of which loads the models once
+and then loops over the table points. The latch's session at a corner takes about
+140 s on its own, most of it the bisections of setup, hold and pulse width (13 steps
+each, at two loads for setup and pulse width), so more cores do not shorten it. The
+tests took 63 s on all cores and 65 s on two; the slowest are the loaded-setup bench
+on its test Liberty (27 s), the setup cross-check against a hand sweep (14 s) and the
+OpenROAD pin-access runs. A whole sign-off run took about 70 s on two cores, most of
+it the latch benches. Making the test venv downloads pytest, which varied by several
+seconds between runs. `make pin-access` takes about 8 s and is not part of
+`make check`. There is no routed block yet.
