@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from umtess.characterise import config, deck as decks, ngspice  # noqa: E402
+from umtess.characterise import config, deck as decks  # noqa: E402
 from umtess.characterise import latch as latches  # noqa: E402
 
 CELL = "umtess__cfglatch_1"
@@ -18,28 +18,18 @@ DEFAULTS = "option reltol=0.001 abstol=1e-12 chgtol=1e-14 trtol=7 method=trap"
 def bounds(corner, models, netlist, folder, defaults):
     """{(edge, GATE ns, D ns): raw setup bound in ns} with Q and Q_N at max_capacitance."""
     cell = latches.Latch(CELL)
-    ports = decks.subcircuit_ports(netlist, CELL)
-    supplies = [port for port in ports if port in decks.SUPPLIES]
-    lines = decks.circuit(f"{CELL} setup bounds", models, corner.process, netlist.resolve(),
-                          CELL, ports, cell.inputs, list(cell.outputs), corner.vdd, corner.temp)
     load = latches.MAX_CAPACITANCE
     found = {}
-    with ngspice.Session("\n".join(lines + [".end", ""]), folder, CELL) as session:
-        session.command(*decks.setup_lines(decks.probes(cell.inputs, list(cell.outputs), supplies)))
+    with latches.prober_on(cell, netlist, models, corner, folder,
+                           f"{CELL} setup bounds") as prober:
         if defaults:
-            session.command(DEFAULTS)
-        prober = latches.Prober(session, cell, corner.vdd, folder)
+            prober.session.command(DEFAULTS)
         for edge in ("rise", "fall"):
             for gate_ns in latches.CONSTRAINT_TRANSITIONS:
                 for data_ns in latches.CONSTRAINT_TRANSITIONS:
-                    def probe_at(offset, edge=edge, gate_ns=gate_ns, data_ns=data_ns):
-                        return latches.setup_probe(cell, corner.vdd, edge, gate_ns, data_ns, load,
-                                                   offset)
-                    where = f"{corner.name}: setup of D {edge}, GATE {gate_ns} ns, D {data_ns} ns"
-                    far = latches.brackets("setup", gate_ns, data_ns, load)[1]
-                    found[(edge, gate_ns, data_ns)] = latches.constraint(
-                        latches.writes(prober, probe_at, far, where), "setup", gate_ns, data_ns,
-                        load, where)
+                    found[(edge, gate_ns, data_ns)] = latches.setup_bound(
+                        prober, edge, gate_ns, data_ns, load,
+                        f"{corner.name}: setup of D {edge}, GATE {gate_ns} ns, D {data_ns} ns")
     return found
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from umtess.characterise import config, deck as decks, ngspice  # noqa: E402
+from umtess.characterise import config  # noqa: E402
 from umtess.characterise import latch as latches  # noqa: E402
 
 CELL = "umtess__cfglatch_1"
@@ -19,32 +19,17 @@ TRANSITION = 0.14                                       # ns, both GATE and D
 def sweep(corner, models, netlist, folder):
     """Rows of (load in pF, setup of D rising, setup of D falling, pulse width) in ns."""
     cell = latches.Latch(CELL)
-    ports = decks.subcircuit_ports(netlist, CELL)
-    supplies = [port for port in ports if port in decks.SUPPLIES]
-    lines = decks.circuit(f"{CELL} setup against load", models, corner.process, netlist.resolve(),
-                          CELL, ports, cell.inputs, list(cell.outputs), corner.vdd, corner.temp)
     rows = []
-    with ngspice.Session("\n".join(lines + [".end", ""]), folder, CELL) as session:
-        session.command(*decks.setup_lines(decks.probes(cell.inputs, list(cell.outputs), supplies)))
-        prober = latches.Prober(session, cell, corner.vdd, folder)
+    with latches.prober_on(cell, netlist, models, corner, folder,
+                           f"{CELL} setup against load") as prober:
         for load in LOADS:
             found = [load]
             for edge in ("rise", "fall"):
-                def probe_at(offset, edge=edge, load=load):
-                    return latches.setup_probe(cell, corner.vdd, edge, TRANSITION, TRANSITION,
-                                               load, offset)
-                where = f"{corner.name}: setup of D {edge} at {load} pF"
-                far = latches.brackets("setup", TRANSITION, TRANSITION, load)[1]
-                found.append(latches.constraint(latches.writes(prober, probe_at, far, where),
-                                                "setup", TRANSITION, TRANSITION, load, where))
-            widths = []
-            for value in (0, 1):
-                def probe_at(width, value=value, load=load):
-                    return latches.pulse_probe(cell, corner.vdd, value, TRANSITION, load, width)
-                where = f"{corner.name}: pulse writing {value} at {load} pF"
-                far = latches.brackets("pulse", TRANSITION, TRANSITION, load)[1]
-                widths.append(latches.constraint(latches.writes(prober, probe_at, far, where),
-                                                 "pulse", TRANSITION, TRANSITION, load, where))
+                found.append(latches.setup_bound(prober, edge, TRANSITION, TRANSITION, load,
+                                                 f"{corner.name}: setup of D {edge} at {load} pF"))
+            widths = [latches.pulse_bound(prober, value, TRANSITION, load,
+                                          f"{corner.name}: pulse writing {value} at {load} pF")
+                      for value in (0, 1)]
             found.append(latches.greatest_width(widths))
             rows.append(found)
     return rows

@@ -216,13 +216,11 @@ each changing output past half supply no more than 10% later than a write that i
 not marginal, which keeps the bound clear of the metastable edge. Every bound then
 gets a guard band of 5 ps and 5% of its size, because near the bound the write turns
 on a race of a few ps that moves with the simulator's options
-(``runs/latch_setup_guard.md``). The load depends on the constraint:
-
-- Setup and pulse width are bisected with Q and Q_N at their max_capacitance, because
-  a slow Q writes the old level back through the feedback gate (second review,
-  case 1).
-- Hold is bisected at 0.5 fF, the lightest load of the tables, because a fast Q is
-  what carries a late D change into the loop, so the hold is greatest there.
+(``runs/latch_setup_guard.md``). Every constraint is bisected at two loads on Q and
+Q_N, the lightest of the tables (0.5 fF) and max_capacitance, and the worse bound is
+kept. A slow Q writes the old level back through the feedback gate, so setup and pulse
+width grow with the load (second review, case 1); a fast Q carries a late D change into
+the loop, which works on hold the other way.
 
 The max_capacitance of Q and Q_N is 4 fF, one LUT leaf (2.6 fF on A0 of the mux
 stage) and its wire. Setup rises steeply with the load on Q (``runs/latch_setup_load.md``),

@@ -384,24 +384,17 @@ def test_setup_against_a_hand_sweep(tmp_path):
 
     from conftest import ROOT
     from umtess.characterise import config
-    from umtess.characterise import deck as decks
 
     netlist = ROOT / "cdl" / f"{LATCH}.cdl"
     models = config.models_file()
     cell = latch.Latch(LATCH)
 
     def bisected():
-        ports = decks.subcircuit_ports(netlist, LATCH)
-        lines = decks.circuit("cross-check", models, "tt", netlist, LATCH, ports, cell.inputs,
-                              list(cell.outputs), VDD, 25)
-        with ngspice.Session("\n".join(lines + [".end", ""]), tmp_path / "bisect", LATCH) as session:
-            prober = latch.Prober(session, cell, VDD, tmp_path / "bisect")
-
-            def probe_at(offset):
-                return latch.setup_probe(cell, VDD, "rise", 0.14, 0.14, latch.MAX_CAPACITANCE, offset)
-            far = latch.brackets("setup", 0.14, 0.14, latch.MAX_CAPACITANCE)[1]
-            return latch.constraint(latch.writes(prober, probe_at, far, "cross-check"),
-                                    "setup", 0.14, 0.14, latch.MAX_CAPACITANCE, "cross-check")
+        corner = config.Corner("tt_025C_1v80", "tt", VDD, 25, None)
+        with latch.prober_on(cell, netlist, models, corner, tmp_path / "bisect",
+                             "cross-check") as prober:
+            return latch.setup_bound(prober, "rise", 0.14, 0.14, latch.MAX_CAPACITANCE,
+                                     "cross-check")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         characterised = pool.submit(bisected)

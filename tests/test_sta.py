@@ -85,17 +85,11 @@ def latch_checks(report):
 
 
 def constraint(path, cell, timing_type, kind, related, constrained):
-    """A constraint table's entry at two grid points, read with the plain parser,
-    as the reader keeps no constraint table yet."""
-    top = liberty.parse(path.read_text())
-    [cell_group] = [group for group in top.all("cell") if group.args == [cell]]
-    [pin] = [group for group in cell_group.all("pin") if group.args == ["D"]]
-    [timing] = [group for group in pin.all("timing") if group.get("timing_type") == timing_type]
-    [table] = timing.all(kind)
-    index_1 = [float(x) for x in table.get("index_1")[0].split(",")]
-    index_2 = [float(x) for x in table.get("index_2")[0].split(",")]
-    values = [[float(x) for x in row.split(",")] for row in table.get("values")]
-    return values[index_1.index(related)][index_2.index(constrained)]
+    """A constraint table's entry of pin D at two grid points."""
+    [timing] = [timing for timing in liberty.read(path).cell(cell).pin("D").timing
+                if timing.timing_type == timing_type]
+    table = timing.tables[kind]
+    return table.values[table.index_1.index(related)][table.index_2.index(constrained)]
 
 
 def test_latch_setup_and_hold_at_d_are_the_table_entries():

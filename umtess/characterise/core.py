@@ -152,18 +152,23 @@ def describe(run):
     return f"run {run.name} ({text})"
 
 
-def characterise(job):
-    """Simulate one cell at one corner and return its liberty.Cell."""
-    where = f"{job.cell} at {job.corner.name}"
+def netlist_ports(job, where):
+    """The port order of the job's cell in its extracted netlist, which must exist."""
     if not job.netlist.is_file():
         raise CharacteriseError(f"{where}: there is no extracted netlist {job.netlist}; "
                                 "run 'signoff extract signoff/central.toml' first")
-    logic = logic_of(job.cell)
-    vdd = job.corner.vdd
     try:
-        ports = decks.subcircuit_ports(job.netlist, job.cell)
+        return decks.subcircuit_ports(job.netlist, job.cell)
     except decks.DeckError as error:
         raise CharacteriseError(f"{where}: {error}") from None
+
+
+def characterise(job):
+    """Simulate one cell at one corner and return its liberty.Cell."""
+    where = f"{job.cell} at {job.corner.name}"
+    ports = netlist_ports(job, where)
+    logic = logic_of(job.cell)
+    vdd = job.corner.vdd
     supplies = [p for p in ports if p in decks.SUPPLIES]
     outputs = list(logic.outputs)
     runs, statics = plan(logic, vdd)
@@ -179,7 +184,7 @@ def characterise(job):
         raise CharacteriseError(f"{where}: {error} ({stopped_at(runs, job.folder)})") from None
 
     names = decks.probes(logic.inputs, outputs, supplies)
-    levels = {p: (vdd if decks.SUPPLIES[p] == "vdd" else decks.SUPPLIES[p]) for p in supplies}
+    levels = decks.supply_levels(supplies, vdd)
     results = []
     for run in runs:
         try:

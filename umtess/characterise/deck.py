@@ -43,6 +43,11 @@ def subcircuit_ports(netlist, cell):
     return [port for port in match.group(1).split() if "=" not in port]
 
 
+def supply_levels(supplies, vdd):
+    """The voltage of each supply port at a corner."""
+    return {p: (vdd if SUPPLIES[p] == "vdd" else SUPPLIES[p]) for p in supplies}
+
+
 def node(port):
     return port.lower()
 
@@ -71,7 +76,7 @@ def circuit(title, models, process, netlist, cell, ports, inputs, outputs, vdd, 
     others = [p for p in ports if p not in SUPPLIES and p not in inputs and p not in outputs]
     if others:
         raise DeckError(f"{cell}: ports {', '.join(others)} are neither inputs, outputs nor supplies")
-    level = {p: (vdd if SUPPLIES[p] == "vdd" else SUPPLIES[p]) for p in supplies}
+    level = supply_levels(supplies, vdd)
 
     lines = [f"* {title}",
              f'.lib "{models}" {process}',
@@ -116,7 +121,7 @@ def deck(title, models, process, netlist, cell, ports, inputs, outputs, vdd, tem
     """Text of a deck for a cell; each run writes NAME.txt, each static prints NAME_p = power."""
     lines = circuit(title, models, process, netlist, cell, ports, inputs, outputs, vdd, temp)
     supplies = [p for p in ports if p in SUPPLIES]
-    level = {p: (vdd if SUPPLIES[p] == "vdd" else SUPPLIES[p]) for p in supplies}
+    level = supply_levels(supplies, vdd)
     saved = probes(inputs, outputs, supplies)
     lines += [".control", *setup_lines(saved)]
     for run in runs:

@@ -1,7 +1,9 @@
 """Characterisation of a latch: arcs from data and enable, setup, hold and pulse width."""
 
 import shutil
+from contextlib import contextmanager
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -13,8 +15,8 @@ from umtess.characterise.bisect import BisectError, bisect
 from umtess.characterise.core import (CAPACITANCE_TRANSITION, DELAY_SHARE, DELAY_TEMPLATE,
                                       INPUT_POWER_TEMPLATE, LEAKAGE_GMIN, LOADS, POWER_TEMPLATE,
                                       SLEW_HIGH, SLEW_LOW, START, TRANSITIONS, CharacteriseError,
-                                      largest_step, mean, ramp_time, settle_time, shell, table,
-                                      worst)
+                                      largest_step, mean, netlist_ports, ramp_time, settle_time,
+                                      shell, table, worst)
 
 STATE, INVERSE = "IQ", "IQN"
 
@@ -25,16 +27,16 @@ PULSE_TEMPLATE = "pulse_3"
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 
 # A slow Q drives the old level back into the storage node through the feedback gate
-# once GATE falls, so setup and pulse width are bisected with Q and Q_N at their
-# max_capacitance. At the lightest load the push-out rule is the tighter one for some
-# points, so they are bisected there too and the worse bound is kept. A fast Q passes
-# a late D change on before GATE closes, so hold is bisected at the lightest load.
+# once GATE falls, which makes setup and pulse width grow with the load on Q and Q_N;
+# a fast Q passes a late D change on before GATE closes, which works on hold the other
+# way. The push-out rule is also tighter at a light load at some points. Every
+# constraint is therefore bisected at the lightest load of the tables and at
+# max_capacitance, and the worse bound is kept.
 # max_capacitance is 4 fF, one LUT leaf (2.6 fF) and its wire. Setup grows steeply with
 # the load on Q (runs/latch_setup_load.md), so a larger limit would give setup times far
 # above what a lightly loaded latch needs.
 MAX_CAPACITANCE = LOADS[3]      # pF
-CONSTRAINT_LOADS = {"setup": (LOADS[0], MAX_CAPACITANCE), "hold": (LOADS[0],),
-                    "pulse": (LOADS[0], MAX_CAPACITANCE)}
+CONSTRAINT_LOADS = (LOADS[0], MAX_CAPACITANCE)
 
 # PASS RULE
 # A probe passes when Q and Q_N are within SETTLED_SHARE of VDD from the rails that the
@@ -524,47 +526,60 @@ def writes(prober, make, far, where):
     return lambda x: prober.passes(with_deadlines(make(x), delays))
 
 
+def setup_bound(prober, edge, gate_ns, data_ns, load_pf, where):
+    """The bisected setup in ns of D `edge`, before the guard band."""
+    latch, vdd = prober.latch, prober.vdd
+
+    def probe_at(offset):
+        return setup_probe(latch, vdd, edge, gate_ns, data_ns, load_pf, offset)
+    far = brackets("setup", gate_ns, data_ns, load_pf)[1]
+    return constraint(writes(prober, probe_at, far, where), "setup", gate_ns, data_ns,
+                      load_pf, where)
+
+
+def hold_bound(prober, edge, gate_ns, data_ns, load_pf, where):
+    """The bisected hold in ns of D `edge`, before the guard band."""
+    latch, vdd = prober.latch, prober.vdd
+
+    def passes_at(offset):
+        return prober.passes(hold_probe(latch, vdd, edge, gate_ns, data_ns, load_pf, offset))
+    return constraint(passes_at, "hold", gate_ns, data_ns, load_pf, where)
+
+
+def pulse_bound(prober, value, gate_ns, load_pf, where):
+    """The bisected GATE pulse in ns that writes `value`, before the guard band."""
+    latch, vdd = prober.latch, prober.vdd
+
+    def probe_at(width):
+        return pulse_probe(latch, vdd, value, gate_ns, load_pf, width)
+    far = brackets("pulse", gate_ns, gate_ns, load_pf)[1]
+    return constraint(writes(prober, probe_at, far, where), "pulse", gate_ns, gate_ns,
+                      load_pf, where)
+
+
 def constraints(prober, where):
     """Setup and hold tables for each D edge and the pulse width row, in ns."""
-    latch, vdd = prober.latch, prober.vdd
+    latch = prober.latch
     found = {}
-    for kind, make in (("setup", setup_probe), ("hold", hold_probe)):
+    for kind, bound in (("setup", setup_bound), ("hold", hold_bound)):
         for edge in ("rise", "fall"):
             rows = []
             for gate_ns in CONSTRAINT_TRANSITIONS:
                 row = []
                 for data_ns in CONSTRAINT_TRANSITIONS:
-                    bounds = []
-                    for load in CONSTRAINT_LOADS[kind]:
-                        text = (f"{where}: {kind} of {latch.data} {edge}, {latch.enable} "
-                                f"{gate_ns} ns, {latch.data} {data_ns} ns, load {load} pF")
-
-                        def probe_at(offset, make=make, edge=edge, gate_ns=gate_ns,
-                                     data_ns=data_ns, load=load):
-                            return make(latch, vdd, edge, gate_ns, data_ns, load, offset)
-                        if kind == "setup":
-                            far = brackets(kind, gate_ns, data_ns, load)[1]
-                            passes_at = writes(prober, probe_at, far, text)
-                        else:
-                            def passes_at(offset, probe_at=probe_at):
-                                return prober.passes(probe_at(offset))
-                        bounds.append(constraint(passes_at, kind, gate_ns, data_ns, load, text))
-                    row.append(guarded(worst(bounds)))
+                    row.append(guarded(worst(
+                        bound(prober, edge, gate_ns, data_ns, load,
+                              f"{where}: {kind} of {latch.data} {edge}, {latch.enable} "
+                              f"{gate_ns} ns, {latch.data} {data_ns} ns, load {load} pF")
+                        for load in CONSTRAINT_LOADS)))
                 rows.append(row)
             found[(kind, edge)] = rows
     widths = []
     for gate_ns in CONSTRAINT_TRANSITIONS:
-        written = []
-        for load in CONSTRAINT_LOADS["pulse"]:
-            for value in (0, 1):
-                text = (f"{where}: pulse width writing {value}, {latch.enable} {gate_ns} ns, "
-                        f"load {load} pF")
-
-                def probe_at(width, value=value, gate_ns=gate_ns, load=load):
-                    return pulse_probe(latch, vdd, value, gate_ns, load, width)
-                far = brackets("pulse", gate_ns, gate_ns, load)[1]
-                written.append(constraint(writes(prober, probe_at, far, text), "pulse", gate_ns,
-                                          gate_ns, load, text))
+        written = [pulse_bound(prober, value, gate_ns, load,
+                               f"{where}: pulse width writing {value}, {latch.enable} "
+                               f"{gate_ns} ns, load {load} pF")
+                   for load in CONSTRAINT_LOADS for value in (0, 1)]
         widths.append(guarded(greatest_width(written)))
     found["pulse"] = widths
     return found
@@ -580,66 +595,65 @@ def greatest_width(widths):
 
 # CHARACTERISATION
 
+@contextmanager
+def prober_on(latch, netlist, models, corner, folder, title):
+    """A Prober on one ngspice session of the latch's netlist at one corner, which saves
+    the probes of decks.probes; raises DeckError or ngspice.SimulationError."""
+    ports = decks.subcircuit_ports(netlist, latch.name)
+    supplies = [p for p in ports if p in decks.SUPPLIES]
+    outputs = list(latch.outputs)
+    lines = decks.circuit(title, models, corner.process, Path(netlist).resolve(), latch.name,
+                          ports, latch.inputs, outputs, corner.vdd, corner.temp)
+    with ngspice.Session("\n".join(lines + [".end", ""]), folder, latch.name) as session:
+        session.command(*decks.setup_lines(decks.probes(latch.inputs, outputs, supplies)))
+        yield Prober(session, latch, corner.vdd, folder)
+
+
 def characterise(job):
     """Simulate one latch at one corner in one ngspice session and return its liberty.Cell."""
     where = f"{job.cell} at {job.corner.name}"
-    if not job.netlist.is_file():
-        raise CharacteriseError(f"{where}: there is no extracted netlist {job.netlist}; "
-                                "run 'signoff extract signoff/central.toml' first")
+    ports = netlist_ports(job, where)
     latch = Latch(job.cell)
     vdd = job.corner.vdd
-    try:
-        ports = decks.subcircuit_ports(job.netlist, job.cell)
-    except decks.DeckError as error:
-        raise CharacteriseError(f"{where}: {error}") from None
     supplies = [p for p in ports if p in decks.SUPPLIES]
     outputs = list(latch.outputs)
-    levels = {p: (vdd if decks.SUPPLIES[p] == "vdd" else decks.SUPPLIES[p]) for p in supplies}
+    levels = decks.supply_levels(supplies, vdd)
     names = decks.probes(latch.inputs, outputs, supplies)
     work = plan(latch, vdd)
 
     if job.folder.exists():
         shutil.rmtree(job.folder)
-    lines = decks.circuit(where, job.models, job.corner.process, job.netlist.resolve(), job.cell,
-                          ports, latch.inputs, outputs, vdd, job.corner.temp)
     try:
-        session = ngspice.Session("\n".join(lines + [".end", ""]), job.folder, job.cell)
-    except ngspice.SimulationError as error:
-        raise CharacteriseError(f"{where}: {error}") from None
-    with session:
-        def simulate(runs):
-            waves = []
-            for item in runs:
+        with prober_on(latch, job.netlist, job.models, job.corner, job.folder, where) as prober:
+            def simulate(runs):
+                waves = []
+                for item in runs:
+                    try:
+                        prober.session.command(*decks.run_lines(item, latch.inputs, outputs, names))
+                        waves.append((item, measure.read_wrdata(job.folder / f"{item.name}.txt",
+                                                                names)))
+                    except (ngspice.SimulationError, measure.MeasureError) as error:
+                        raise CharacteriseError(f"{where}: {describe(latch, item)}: "
+                                                f"{error}") from None
+                return waves
+
+            results = []
+            for item, wave in simulate(work.runs):
                 try:
-                    session.command(*decks.run_lines(item, latch.inputs, outputs, names))
-                    waves.append((item, measure.read_wrdata(job.folder / f"{item.name}.txt",
-                                                            names)))
-                except (ngspice.SimulationError, measure.MeasureError) as error:
+                    results.append((item, figures(item, wave, latch, vdd, levels)))
+                except measure.MeasureError as error:
                     raise CharacteriseError(f"{where}: {describe(latch, item)}: {error}") from None
-            return waves
 
-        try:
-            session.command(*decks.setup_lines(names))
-        except ngspice.SimulationError as error:
-            raise CharacteriseError(f"{where}: {error}") from None
-        results = []
-        for item, wave in simulate(work.runs):
-            try:
-                results.append((item, figures(item, wave, latch, vdd, levels)))
-            except measure.MeasureError as error:
-                raise CharacteriseError(f"{where}: {describe(latch, item)}: {error}") from None
-
-        found = constraints(Prober(session, latch, vdd, job.folder), where)
-        try:
-            session.command(f"option gmin={LEAKAGE_GMIN:.9g}")
-        except ngspice.SimulationError as error:
-            raise CharacteriseError(f"{where}: {error}") from None
-        leakage = []
-        for item, wave in simulate(work.leakage):
-            try:
-                leakage.append((item.info["state"], leakage_of(wave, latch, vdd, levels, item)))
-            except measure.MeasureError as error:
-                raise CharacteriseError(f"{where}: {describe(latch, item)}: {error}") from None
+            found = constraints(prober, where)
+            prober.session.command(f"option gmin={LEAKAGE_GMIN:.9g}")
+            leakage = []
+            for item, wave in simulate(work.leakage):
+                try:
+                    leakage.append((item.info["state"], leakage_of(wave, latch, vdd, levels, item)))
+                except measure.MeasureError as error:
+                    raise CharacteriseError(f"{where}: {describe(latch, item)}: {error}") from None
+    except (decks.DeckError, ngspice.SimulationError) as error:
+        raise CharacteriseError(f"{where}: {error}") from None
     return assemble(job.cell, latch, vdd, results, leakage, found)
 
 

@@ -54,7 +54,7 @@ Its last line is the verdict.
 is not built yet, so it is empty only when all of them are. At present the
 central configuration ends `SIGNOFF OPEN`: its routed block does not exist yet, and
 one setup item of the latch stands as a tool row, because signoff simulates setup with
-0.5 fF on Q and Q_N while the latch's setup is characterised at their 4 fF rating.
+0.5 fF on Q and Q_N while the latch's setup is characterised up to their 4 fF rating.
 
 The benches of the latch (retention, read disturbance, write and loaded setup) are
 rows of `signoff/central.toml`, and the planted fault `latch_feedback_open`
@@ -101,7 +101,7 @@ Characterisation is most of `make`: 141 to 163 s on all cores and 174 to 183 s o
 It runs one ngspice session per cell and corner, each of which loads the models once
 and then loops over the table points. The latch's session at a corner takes about
 140 s on its own, most of it the bisections of setup, hold and pulse width (13 steps
-each, at two loads for setup and pulse width), so more cores do not shorten it. The
+each, at two loads), so more cores do not shorten it. The
 tests took 63 s on all cores and 65 s on two; the slowest are the loaded-setup bench
 on its test Liberty (27 s), the setup cross-check against a hand sweep (14 s) and the
 OpenROAD pin-access runs. A whole sign-off run took about 70 s on two cores, most of
