@@ -17,6 +17,7 @@ class Cell:
     dont_use: str | None = None
     buffered: bool = True       # False where the inputs, not the supplies, charge the load
     latch: dict | None = None   # enable and data_in of a latch; its outputs name IQ and IQN
+    settle_ns: float | None = None  # output settling after an edge where the default is short
 
 
 CELLS = {

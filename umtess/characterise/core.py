@@ -53,16 +53,16 @@ def ramp_time(transition_ns):
     return transition_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
 
 
-def settle_time(load_pf):
-    return SETTLE + SETTLE_OHMS * load_pf * 1e-12
+def settle_time(load_pf, settle=SETTLE):
+    return settle + SETTLE_OHMS * load_pf * 1e-12
 
 
-def stop_time(transition_ns, load_pf):
-    return START + ramp_time(transition_ns) + settle_time(load_pf)
+def stop_time(transition_ns, load_pf, settle=SETTLE):
+    return START + ramp_time(transition_ns) + settle_time(load_pf, settle)
 
 
-def largest_step(transition_ns, load_pf):
-    return STEP_SHARE * max(ramp_time(transition_ns), settle_time(load_pf))
+def largest_step(transition_ns, load_pf, settle=SETTLE):
+    return STEP_SHARE * max(ramp_time(transition_ns), settle_time(load_pf, settle))
 
 
 def logic_of(name):
@@ -88,7 +88,13 @@ def waves(logic, event, transition_ns, vdd):
     return result
 
 
-def plan(logic, vdd):
+def settle_of(name):
+    """s after an edge, before the load's share, that the cell's outputs take to settle."""
+    settle_ns = CELLS[name].settle_ns
+    return SETTLE if settle_ns is None else settle_ns * 1e-9
+
+
+def plan(logic, vdd, settle=SETTLE):
     """Every transient and operating point of one cell at one corner.
 
     Kinds of run: t, a switching edge at every grid point; q, an edge that switches no
@@ -106,8 +112,8 @@ def plan(logic, vdd):
             return
         loads = {output: load_pf * 1e-12 for output in logic.outputs}
         run = decks.Run(f"{kind}{len(runs):04d}", waves(logic, event, transition_ns, vdd),
-                        loads, stop_time(transition_ns, load_pf),
-                        largest_step(transition_ns, load_pf),
+                        loads, stop_time(transition_ns, load_pf, settle),
+                        largest_step(transition_ns, load_pf, settle),
                         {"kind": kind, "event": event, "events": [event], "i": i, "j": j})
         planned[key] = run
         runs.append(run)
@@ -171,7 +177,7 @@ def characterise(job):
     vdd = job.corner.vdd
     supplies = [p for p in ports if p in decks.SUPPLIES]
     outputs = list(logic.outputs)
-    runs, statics = plan(logic, vdd)
+    runs, statics = plan(logic, vdd, settle_of(job.cell))
 
     if job.folder.exists():
         shutil.rmtree(job.folder)

@@ -70,18 +70,22 @@ def probes(inputs, outputs, supplies):
             + [f"i({source(p)})" for p in (*inputs, *supplies)])
 
 
-def circuit(title, models, process, netlist, cell, ports, inputs, outputs, vdd, temp):
-    """Lines of a deck up to its control block: the cell, its supplies, sources and loads."""
+def circuit(title, models, process, netlist, cell, ports, inputs, outputs, vdd, temp,
+            header=None):
+    """Lines of a deck up to its control block: the cell, its supplies, sources and loads.
+    A header file, where given, brings the models and temperature in place of models,
+    process and temp."""
     supplies = [p for p in ports if p in SUPPLIES]
     others = [p for p in ports if p not in SUPPLIES and p not in inputs and p not in outputs]
     if others:
         raise DeckError(f"{cell}: ports {', '.join(others)} are neither inputs, outputs nor supplies")
     level = supply_levels(supplies, vdd)
 
-    lines = [f"* {title}",
-             f'.lib "{models}" {process}',
-             f'.include "{netlist}"',
-             f".temp {_number(temp)}",
+    if header is None:
+        corner = [f'.lib "{models}" {process}', f".temp {_number(temp)}"]
+    else:
+        corner = [f'.include "{header}"']
+    lines = [f"* {title}", *corner, f'.include "{netlist}"',
              f"xdut {' '.join(node(p) for p in ports)} {cell}"]
     for p in supplies:
         lines.append(f"{source(p)} {node(p)} 0 {_number(level[p])}")

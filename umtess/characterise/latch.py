@@ -68,7 +68,7 @@ FAR = 0.2e-9                    # s, from a finished GATE edge to the D edge at 
 PREPARE_TRANSITION = 0.06       # ns, edges that set the stored value before the measured one
 GAP = 0.3e-9                    # s, after each of those edges
 MARK = 40e-12                   # s before the measured edge, where its energy and charge start
-LEAKAGE_HOLD = 2e-9             # s after the state is set, before leakage is read
+LEAKAGE_HOLD = 4e-9             # s after the state is set; at -40 C the edges take 2 ns to die below the pW leakage
 LEAKAGE_DRIFT = 0.02            # largest change of the leakage over the last half of the hold
 
 
@@ -596,14 +596,16 @@ def greatest_width(widths):
 # CHARACTERISATION
 
 @contextmanager
-def prober_on(latch, netlist, models, corner, folder, title):
+def prober_on(latch, netlist, models, corner, folder, title, header=None):
     """A Prober on one ngspice session of the latch's netlist at one corner, which saves
-    the probes of decks.probes; raises DeckError or ngspice.SimulationError."""
+    the probes of decks.probes; raises DeckError or ngspice.SimulationError. A header
+    (signoff's, in a bench) brings the models and temperature of the corner."""
     ports = decks.subcircuit_ports(netlist, latch.name)
     supplies = [p for p in ports if p in decks.SUPPLIES]
     outputs = list(latch.outputs)
     lines = decks.circuit(title, models, corner.process, Path(netlist).resolve(), latch.name,
-                          ports, latch.inputs, outputs, corner.vdd, corner.temp)
+                          ports, latch.inputs, outputs, corner.vdd, corner.temp,
+                          None if header is None else Path(header).resolve())
     with ngspice.Session("\n".join(lines + [".end", ""]), folder, latch.name) as session:
         session.command(*decks.setup_lines(decks.probes(latch.inputs, outputs, supplies)))
         yield Prober(session, latch, corner.vdd, folder)
