@@ -211,3 +211,120 @@ what is drawn.
 
 STORE is labelled in the top cell, so the benches probe ``xdut.store`` on the
 extracted netlist as well as on the schematic.
+
+Switch mux
+----------
+
+``umtess__mux4pass_1`` is the plan's pass-transistor switch mux: a two-level NMOS
+tree joins A0 to A3 to the inner node INNER, the restorer inverter drives INNER_N,
+a long-channel PMOS keeper pulls INNER up while INNER_N is low, and an output
+inverter drives X. Both select pairs are legal pairs, ``(S0 ^ S0_N) & (S1 ^ S1_N)``.
+The cell is 15 sites wide (6.90 x 2.38 um, 16.422 um2), beside 22.5216 um2 for
+``sky130_fd_sc_hd__mux4_2`` (``runs/area_central.md``).
+
+The NMOS row runs, left to right::
+
+    A0 [S0_N] MID0 [S0] A1 | MID0 [S1_N] INNER [S1] MID1 | A3 [S0] MID1 [S0_N] A2 | X [N7] VGND [N6A] INNER_N [N6B] VGND
+
+and the PMOS row, which starts over the last pass diffusion::
+
+    INNER [keeper] VPWR [P2A] X [P2B] VPWR [P0] INNER_N
+
+The pass tree has no PMOS, so psdm is cut above it, apart from the band along the
+VPWR edge, and its select pads sit on the met1 track at 1.53 um, clear of psdm by
+licon.9. MID0 and MID1 run on li1 under the A1 and A3 contacts, which sit at the top
+of the diffusion for that reason. S0 joins its two pads on li1 along the track at
+1.87 um, over the S1 and S1_N pads, and S0_N joins its two gates on poly above that.
+INNER leaves the middle diffusion on li1 along the track at 1.19 um, crosses the S0
+and S0_N columns, reaches the keeper's drain and ends on a pad under the restorer
+PMOS in the npc band. The three INNER_N gates of the PMOS row are joined on poly over
+the top of the row, N7 reaches them by a straight column, and INNER_N reaches that
+column by a pad left of it, under the INNER run. Because INNER and INNER_N both cross
+X's column on li1, X joins its NMOS and PMOS contacts on a vertical met1 strap, which
+is part of the X pin in the LEF. The cell has no other met1 and no obstruction above
+li1. INNER is labelled in the top cell, so benches probe ``xdut.inner`` on the
+extracted netlist as well as on the schematic.
+
+Every pin has spots on met1 tracks. These are the ones that ``umtess/access.py``
+chooses together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - mcon at (um)
+     - met1 track
+   * - A0
+     - 0.28, 0.51
+     - 0.51
+   * - A1
+     - 1.14, 0.85
+     - 0.85
+   * - A2
+     - 3.98, 0.51
+     - 0.51
+   * - A3
+     - 3.12, 0.85
+     - 0.85
+   * - S0
+     - 0.845, 1.53
+     - 1.53
+   * - S0_N
+     - 0.445, 1.53
+     - 1.53
+   * - S1
+     - 2.30, 1.53
+     - 1.53
+   * - S1_N
+     - 1.80, 1.53
+     - 1.53
+   * - X
+     - 5.27, 0.51
+     - 0.51
+
+X's met1 strap cuts the tracks from 0.51 to 1.87 um at x = 5.27 um, so wiring that
+crosses the cell there uses met2.
+
+The drawn devices are those of the schematic, with the restorer NMOS and the output
+PMOS split into fingers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Total W (um)
+   * - pass N0 to N5
+     - 0.65 / 0.15 each
+     - 0.65 each
+   * - restorer NMOS N6A, N6B
+     - 0.63 / 0.15
+     - 1.26
+   * - restorer PMOS P0
+     - 0.42 / 0.35
+     - 0.42
+   * - keeper P1
+     - 0.42 / 0.5
+     - 0.42
+   * - output NMOS N7
+     - 0.42 / 0.15
+     - 0.42
+   * - output PMOS P2A, P2B
+     - 0.42 / 0.15
+     - 0.84
+
+The pass devices take the whole NMOS row, from an endcap and half of poly.2 above the
+cell edge to psd.5a under the nsdm boundary, which is 0.65 um. The restorer diffusion is 0.63 um high
+under N6A and N6B and 0.42 um under N7; it widens poly.4 past the N7 column and
+poly.7 before N6A, and the INNER_N pad sits over the narrow part at licon.14. The
+sizing itself is argued in the sizing study, ``runs/mux4pass_sizing.md``.
+
+The width is set by the two rows together. The NMOS row needs 6.11 um of diffusion
+and edges, four diffusions because the pass tree alone needs three. The PMOS row
+is one shared diffusion of 2.56 um, and it can start no further left than poly.4
+past the S0_N column, which rises through the PMOS height to the S0_N poly. The
+restorer NMOS then lies under the right end of that row, 1.0 um from the pass tree
+where difftap.3 asks for 0.27 um, and the cell needs 6.885 um, so 15 sites. The cell
+passes drc, lvs, lef, original and abutment in ``signoff run`` on a configuration
+that lists it with the tap and fill cells, and drc and abutment with every cell of
+the library. It is not yet in ``signoff/central.toml``.

@@ -6,7 +6,8 @@ from pathlib import Path
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 PAIRS = (("umtess__mux2tg_1", "sky130_fd_sc_hd__mux2_1"),
-         ("umtess__cfglatch_1", "sky130_fd_sc_hd__dlxtp_1"))
+         ("umtess__cfglatch_1", "sky130_fd_sc_hd__dlxtp_1"),
+         ("umtess__mux4pass_1", "sky130_fd_sc_hd__mux4_2"))
 
 
 class AreaError(Exception):
@@ -63,5 +64,11 @@ def report(lef_dir="lef", kit=None):
               "",
               "The kit's dlxtp_1 buffers D and Q and drives Q from an output inverter, so its store",
               "never sees the load. The cfglatch_1 has ten transistors, and Q and Q_N are nodes of",
-              "its storage loop; the read-disturb bench covers what that costs.", ""]
+              "its storage loop; the read-disturb bench covers what that costs.",
+              "",
+              "The kit's mux4_2 inverts each data input, makes the complements of S0 and S1",
+              "itself, switches through a transmission-gate tree and drives X from a two-finger",
+              "inverter. The mux4pass_1 takes both polarities of each select from the",
+              "configuration latches and has an NMOS pass tree, a level restorer with a keeper",
+              "and one output inverter.", ""]
     return "\n".join(lines)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from umtess.cells import cfglatch, fill, mux2tg, tap
+from umtess.cells import cfglatch, fill, mux2tg, mux4pass, tap
 
 
 @dataclass(frozen=True)
@@ -28,6 +28,8 @@ CELLS = {
                       buffered=False),
     cfglatch.NAME: Cell(cfglatch.NAME, cfglatch.draw, cfglatch.PORTS, inputs=cfglatch.INPUTS,
                         outputs=cfglatch.OUTPUTS, latch=cfglatch.LATCH),
+    mux4pass.NAME: Cell(mux4pass.NAME, mux4pass.draw, mux4pass.PORTS, inputs=mux4pass.INPUTS,
+                        outputs=mux4pass.OUTPUTS, legal=mux4pass.LEGAL),
 }
 
 DRAWERS = {name: cell.draw for name, cell in CELLS.items()}
