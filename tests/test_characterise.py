@@ -169,6 +169,55 @@ def test_pair_members_share_their_runs():
         assert all(a + b == pytest.approx(VDD) for (_, a), (_, b) in zip(s, s_n))
 
 
+# OPPOSITE SIDES
+
+SWITCH = "(A0&S0_N&S1_N) | (A1&S0&S1_N) | (A2&S0_N&S1) | (A3&S0&S1)"
+SWITCH_INPUTS = ("A0", "A1", "A2", "A3", "S0", "S0_N", "S1", "S1_N")
+SWITCH_LEGAL = "(S0 ^ S0_N) & (S1 ^ S1_N)"
+
+
+@pytest.mark.parametrize("edge, sides", [("rise", 0), ("fall", 1)])
+def test_opposite_sides_keep_the_unselected_inputs_against_the_output(edge, sides):
+    logic = Logic(SWITCH_INPUTS, {"X": SWITCH}, SWITCH_LEGAL, opposite_sides=True)
+    events = [event for event in logic.events("A0", "X") if event.pin_edge == edge]
+    assert len(events) == 1
+    state = events[0].state()
+    assert [state[pin] for pin in ("A1", "A2", "A3")] == [sides] * 3
+    assert (state["S0"], state["S1"]) == (0, 0)
+
+
+def test_opposite_sides_leave_the_selects_and_the_selected_pair():
+    every = Logic(SWITCH_INPUTS, {"X": SWITCH}, SWITCH_LEGAL)
+    sides = Logic(SWITCH_INPUTS, {"X": SWITCH}, SWITCH_LEGAL, opposite_sides=True)
+    assert len(every.events("S0", "X")) == 32 and len(sides.events("S0", "X")) == 8
+    for event in sides.events("S0", "X"):
+        state = event.state()
+        selected, unselected = (("A0", "A1"), ("A2", "A3")) if state["S1"] == 0 \
+            else (("A2", "A3"), ("A0", "A1"))
+        assert state[selected[0]] != state[selected[1]]
+        level = 1 if event.output_edge == "rise" else 0
+        assert [state[pin] for pin in unselected] == [1 - level] * 2
+    assert sides.sense("S0", "X") == every.sense("S0", "X") == "non_unate"
+
+
+def test_opposite_sides_keep_the_quiet_condition_of_every_state():
+    every = Logic(SWITCH_INPUTS, {"X": SWITCH}, SWITCH_LEGAL)
+    sides = Logic(SWITCH_INPUTS, {"X": SWITCH}, SWITCH_LEGAL, opposite_sides=True)
+    assert len(sides.quiet_events("A1")) < len(every.quiet_events("A1"))
+    assert sides.quiet_condition("A1") == every.quiet_condition("A1")
+    assert sides.quiet_condition("A1") == \
+        "(!S0&S0_N&!S1&S1_N) | (!S0&S0_N&S1&!S1_N) | (S0&!S0_N&S1&!S1_N)"
+
+
+def test_opposite_sides_change_nothing_without_side_inputs():
+    adder = {"SUM": "A^B^CIN", "COUT": "(A&B)|(A&CIN)|(B&CIN)"}
+    every = Logic(("A", "B", "CIN"), adder)
+    sides = Logic(("A", "B", "CIN"), adder, opposite_sides=True)
+    for pin in every.inputs:
+        for output in adder:
+            assert sides.events(pin, output) == every.events(pin, output)
+
+
 def test_functions_and_legal_pairs():
     assert evaluate("!A ^ B", {"A": 0, "B": 1}) is False
     assert evaluate("(A0&!S) | (A1&S)", {"A0": 1, "A1": 0, "S": 0}) is True

@@ -18,6 +18,7 @@ class Cell:
     buffered: bool = True       # False where the inputs, not the supplies, charge the load
     latch: dict | None = None   # enable and data_in of a latch; its outputs name IQ and IQN
     settle_ns: float | None = None  # output settling after an edge where the default is short
+    opposite_sides: bool = False    # arcs only from the side state that pulls against the path
 
 
 CELLS = {
@@ -30,7 +31,8 @@ CELLS = {
     cfglatch.NAME: Cell(cfglatch.NAME, cfglatch.draw, cfglatch.PORTS, inputs=cfglatch.INPUTS,
                         outputs=cfglatch.OUTPUTS, latch=cfglatch.LATCH),
     mux4pass.NAME: Cell(mux4pass.NAME, mux4pass.draw, mux4pass.PORTS, inputs=mux4pass.INPUTS,
-                        outputs=mux4pass.OUTPUTS, legal=mux4pass.LEGAL),
+                        outputs=mux4pass.OUTPUTS, legal=mux4pass.LEGAL,
+                        settle_ns=mux4pass.SETTLE_NS, opposite_sides=True),
 }
 
 DRAWERS = {name: cell.draw for name, cell in CELLS.items()}

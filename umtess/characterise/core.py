@@ -67,7 +67,8 @@ def largest_step(transition_ns, load_pf, settle=SETTLE):
 
 def logic_of(name):
     description = CELLS[name]
-    return Logic(description.inputs, description.outputs, description.legal)
+    return Logic(description.inputs, description.outputs, description.legal,
+                 description.opposite_sides)
 
 
 def has_devices(name):

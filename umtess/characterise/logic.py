@@ -121,11 +121,18 @@ class Event:
 
 class Logic:
     """The inputs, outputs and legal pairs of one combinational cell. Every input has
-    arcs; the other member of a pair switches the other way at the same time."""
+    arcs; the other member of a pair switches the other way at the same time.
 
-    def __init__(self, inputs, outputs, legal=None):
+    With opposite_sides, an edge is taken only from states where every side input sits
+    at the level opposite to the output's: a side input is one outside the legal pairs,
+    other than the switching pin, that changes no output before or after the edge. In
+    a pass-transistor tree that is the state in which the unselected inputs pull hardest
+    against the selected one through the devices that are off."""
+
+    def __init__(self, inputs, outputs, legal=None, opposite_sides=False):
         self.inputs = tuple(inputs)
         self.outputs = dict(outputs)
+        self.opposite_sides = opposite_sides
         self.pairs = pairs(legal)
         self.followers = {}
         for driver, follower in self.pairs:
@@ -154,6 +161,23 @@ class Logic:
         moving = self.moving(pin)
         return {p: 1 - level if p in moving else level for p, level in state.items()}
 
+    def sides_hold(self, state, pin):
+        """Whether an edge of `pin` from `state` meets the opposite_sides rule, if set."""
+        if not self.opposite_sides:
+            return True
+        paired = {p for pair in self.pairs for p in pair}
+        after_state = self.flipped(state, pin)
+        levels = {evaluate(f, after_state) for f in self.outputs.values()}
+        for side in self.inputs:
+            if side in paired or side == pin:
+                continue
+            if any(evaluate(f, self.flipped(s, side)) != evaluate(f, s)
+                   for s in (state, after_state) for f in self.outputs.values()):
+                continue
+            if levels != {not state[side]}:
+                return False
+        return True
+
     def events(self, pin, output):
         """Every edge of `pin` from a legal state that switches `output`."""
         function = self.outputs[output]
@@ -162,18 +186,20 @@ class Logic:
             before = evaluate(function, state)
             after_state = self.flipped(state, pin)
             after = evaluate(function, after_state)
-            if before != after:
+            if before != after and self.sides_hold(state, pin):
                 found.append(Event(pin, output, tuple(state.items()),
                                    "rise" if state[pin] == 0 else "fall",
                                    "rise" if after else "fall"))
         return found
 
-    def quiet_events(self, pin):
-        """Every edge of `pin` from a legal state that switches no output."""
+    def quiet_events(self, pin, every=False):
+        """Every edge of `pin` from a legal state that switches no output (every one, or
+        those that meet the opposite_sides rule)."""
         found = []
         for state in self.states():
             after_state = self.flipped(state, pin)
-            if all(evaluate(f, state) == evaluate(f, after_state) for f in self.outputs.values()):
+            if all(evaluate(f, state) == evaluate(f, after_state) for f in self.outputs.values()) \
+                    and (every or self.sides_hold(state, pin)):
                 found.append(Event(pin, "", tuple(state.items()),
                                    "rise" if state[pin] == 0 else "fall", ""))
         return found
@@ -194,7 +220,7 @@ class Logic:
         switches no output, with terms merged where one input takes both levels."""
         moving = set(self.moving(pin))
         terms = {tuple((p, level) for p, level in event.before if p not in moving)
-                 for event in self.quiet_events(pin)}
+                 for event in self.quiet_events(pin, every=True)}
         merged = True
         while merged:
             merged = False
