@@ -211,3 +211,131 @@ what is drawn.
 
 STORE is labelled in the top cell, so the benches probe ``xdut.store`` on the
 extracted netlist as well as on the schematic.
+
+Mirror adder
+------------
+
+``umtess__famirror_1`` is the 28-transistor mirror adder of "Performance Analysis of
+Different Topologies of 1-Bit Full Adder in UDSM Technology" (section 2.5). The carry
+network drives COUT_N through A and B in series and through CIN in series with A and
+B in parallel. The sum network drives SUM_N through COUT_N in series with A, B and
+CIN in parallel and through A, B and CIN in series. The PMOS networks have the same
+topology. An inverter on each node gives SUM and COUT. The series stack of the
+sum network has A next to SUM_N and CIN next to the rail.
+
+Both rows share one column order, so each gate column runs straight from NMOS to
+PMOS. The transistors sit in three diffusions, left to right::
+
+    X [B] GND [A] X [CIN] COUT_N [B] . [A] GND [COUT_N] COUT
+    SUM_N [COUT_N] Z [A] GND [B] Z [CIN] GND [CIN] . [B] . [A] SUM_N
+    GND [SUM_N] SUM
+
+where X and Z are the parallel nodes of the carry and sum networks, a dot is a
+shared diffusion without a contact, and GND reads VPWR in the PMOS row. The COUT
+inverter shares the last supply contact of the carry, and its gate is joined in poly
+to the COUT_N gate of the sum network across the first break. The two CIN gates
+around the GND contact of the sum network are joined in poly as well.
+
+Between the two diffusions there is room at 2.38 um for one row of poly pads and one
+li1 lane under it. Every gate that is not joined in poly to a neighbour gets a pad on
+its own column, so the gates are spread to the pad pitch (0.48 um). Columns with an
+li1 strap from NMOS to PMOS (COUT_N, COUT, SUM_N, SUM) keep 0.34 um to a neighbouring
+pad. The wiring is:
+
+- A runs on met1 along the track at 1.19 um over its four pads. B runs on met1 along
+  the track at 1.53 um from short li1 stubs that rise from its pads. CIN runs on met1
+  along the track at 0.85 um from stubs that drop from its pads. The three input
+  nets interleave along the row, so one li1 lane cannot carry them, and the kit's
+  ``sky130_fd_sc_hd__fa_1`` puts A and B on met1 in the same way. The met1 is part
+  of each pin in the LEF and the GDS.
+- The li1 lane under the pads carries COUT_N from its strap to the COUT inverter's
+  pad, and the NMOS Z link.
+- The X links, the PMOS Z link and the NMOS link between the two SUM_N contacts run
+  on met1 along the contact rows. They are obstructions in the LEF.
+- The second SUM_N strap reaches the SUM inverter's pad along the pad row, across the
+  supply contact of the third diffusion.
+
+The B stubs need the PMOS contacts li.3 above them, which fits only with PMOS of at
+least 0.495 um, so a PMOS row of 0.42 um would need another arrangement.
+
+Sizing
+~~~~~~
+
+The widths come from a schematic study in the survey's fixture
+(``benches/famirror_sizing.py``, report in ``runs/famirror_sizing.md``). Every input is
+shaped by two ``sky130_fd_sc_hd__inv_1``, CIN comes from the COUT of an equal adder, SUM
+drives one ``sky130_fd_sc_hd__inv_1`` and COUT drives the CIN of an equal adder. The
+inputs walk through all 24 single-input changes at tt_025C_1v80 and ss_100C_1v60, and
+each candidate is judged by its worst delay from an adder input to SUM or COUT. One
+finger a device keeps every width inside the 0.42 to 0.65 um the rows hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - NMOS (um)
+     - PMOS (um)
+     - Worst delay, ss_100C_1v60 (ps)
+   * - every device 0.42
+     - 0.42
+     - 0.42
+     - 375.5
+   * - sum series stack widened
+     - 0.42, stack 0.55
+     - 0.42, stack 0.55
+     - 386.6
+   * - every PMOS 0.55 (drawn)
+     - 0.42
+     - 0.55
+     - 339.7
+   * - every device 0.55
+     - 0.55
+     - 0.55
+     - 355.8
+
+The worst arc of every candidate is B to a rising SUM. Widening the sum series stack
+alone made the worst delay longer, and widening the NMOS together with the PMOS gave
+a longer worst delay than the PMOS alone. The PMOS at 0.55 um gives the lowest worst
+delay at both corners, and the cell is the same size for every candidate that fits
+the columns, so the drawn cell has 0.42 um NMOS and 0.55 um PMOS throughout, output
+inverters included. These are schematic
+figures without wiring, and the adder's Liberty will come from the extracted
+netlist.
+
+Size and checks
+~~~~~~~~~~~~~~~
+
+The cell is 19 sites wide, 8.74 x 2.38 um (20.8012 um2), beside 20.0192 um2 for
+``sky130_fd_sc_hd__fa_1`` (ratio 1.039, ``runs/area_central.md``). The spots that
+``umtess/access.py`` chooses together are all on met1 tracks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - mcon at (um)
+     - met1 track
+   * - A
+     - 1.02, 1.19
+     - 1.19
+   * - B
+     - 0.54, 1.19
+     - 1.19
+   * - CIN
+     - 1.50, 0.85
+     - 0.85
+   * - COUT
+     - 3.48, 0.51
+     - 0.51
+   * - SUM
+     - 8.44, 0.51
+     - 0.51
+
+OpenROAD's detailed router reached all five pins in each of the four orientations with
+no DRC violation (``runs/famirror_pin_access.md``, on a copy of the pin-access block).
+Met1 blocks the tracks at 0.85, 1.19 and 1.53 um over most of the cell, and the
+obstructions cover parts of the tracks at 0.51 and 1.87 um, so wiring crosses the
+adder on met2 and above, as it crosses the kit's fa_1. The central configuration
+does not list the cell yet. It passes drc, lvs, lef, original and abutment in
+``signoff run`` on a copy of the central configuration that lists only the tap, the
+two fill cells and the adder. It has no Verilog model or Liberty yet.

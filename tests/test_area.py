@@ -24,6 +24,15 @@ def test_latch_against_kit_dlxtp_by_hand():
     assert row["ratio"] == pytest.approx(0.656, abs=5e-4)
 
 
+def test_adder_against_kit_fa_by_hand():
+    # 19 sites of 0.46 um by 2.38 um, and the kit's fa_1 at 7.36 um by 2.72 um
+    row = compare(ROOT / "lef" / "umtess__famirror_1.lef", kit_lef(),
+                  "umtess__famirror_1", "sky130_fd_sc_hd__fa_1")
+    assert row["area"] == pytest.approx(8.74 * 2.38) == pytest.approx(20.8012)
+    assert row["kit_area"] == pytest.approx(7.36 * 2.72) == pytest.approx(20.0192)
+    assert row["ratio"] == pytest.approx(1.039, abs=5e-4)
+
+
 def test_sizes_in_both_orders():
     assert compare(LEF, LEF, "small_a", "small_b")["ratio"] == pytest.approx(0.92 * 2.38 / (1.38 * 2.72))
     assert compare(LEF, LEF, "small_b", "small_a")["ratio"] == pytest.approx(1.38 * 2.72 / (0.92 * 2.38))

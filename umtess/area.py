@@ -6,7 +6,8 @@ from pathlib import Path
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 PAIRS = (("umtess__mux2tg_1", "sky130_fd_sc_hd__mux2_1"),
-         ("umtess__cfglatch_1", "sky130_fd_sc_hd__dlxtp_1"))
+         ("umtess__cfglatch_1", "sky130_fd_sc_hd__dlxtp_1"),
+         ("umtess__famirror_1", "sky130_fd_sc_hd__fa_1"))
 
 
 class AreaError(Exception):
@@ -63,5 +64,10 @@ def report(lef_dir="lef", kit=None):
               "",
               "The kit's dlxtp_1 buffers D and Q and drives Q from an output inverter, so its store",
               "never sees the load. The cfglatch_1 has ten transistors, and Q and Q_N are nodes of",
-              "its storage loop; the read-disturb bench covers what that costs.", ""]
+              "its storage loop; the read-disturb bench covers what that costs.",
+              "",
+              "The kit's fa_1 is also a mirror adder with output inverters: 0.42 um core devices",
+              "with hvt PMOS, and inverters of 0.65 um NMOS and 1.0 um PMOS. The famirror_1 has",
+              "0.55 um PMOS throughout and 0.42 um NMOS, and runs A, B and CIN on met1 as the",
+              "fa_1 runs A and B.", ""]
     return "\n".join(lines)

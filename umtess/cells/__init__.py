@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from umtess.cells import cfglatch, fill, mux2tg, tap
+from umtess.cells import cfglatch, famirror, fill, mux2tg, tap
 
 
 @dataclass(frozen=True)
@@ -28,6 +28,8 @@ CELLS = {
                       buffered=False),
     cfglatch.NAME: Cell(cfglatch.NAME, cfglatch.draw, cfglatch.PORTS, inputs=cfglatch.INPUTS,
                         outputs=cfglatch.OUTPUTS, latch=cfglatch.LATCH),
+    famirror.NAME: Cell(famirror.NAME, famirror.draw, famirror.PORTS, inputs=famirror.INPUTS,
+                        outputs=famirror.OUTPUTS),
 }
 
 DRAWERS = {name: cell.draw for name, cell in CELLS.items()}
