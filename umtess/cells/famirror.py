@@ -49,16 +49,21 @@ def _node(name, row):
     return NODES[name][row] if name in NODES else name
 
 
+def steps(rules):
+    """Contact to gate without a pad, with a pad, and with a pad beside an li1 strap."""
+    r = rules
+    half = r["licon.3"] / 2
+    base = half + r["licon.11"] + rules.template.gate_length / 2
+    return base, max(base, half + r["licon.8"] + r["poly.2"] / 2), r["li.1"] + r["li.3"]
+
+
 def columns(rules):
-    """x of every token, the contact and gate lists, and the span the drawing needs."""
+    """x of every token and the span from the left cell edge to the right one."""
     r = rules
     t = rules.template
     half = r["licon.3"] / 2
-    pad_half = half + r["licon.8"]
-    base_step = half + r["licon.11"] + t.gate_length / 2
-    gate_step = max(base_step, pad_half + r["poly.2"] / 2)
-    strap_step = r["li.1"] + r["li.3"]
-    pad_pitch = 2 * pad_half + r["poly.2"]
+    base_step, gate_step, strap_step = steps(rules)
+    pad_pitch = 2 * (half + r["licon.8"]) + r["poly.2"]
     diff_end = half + r["licon.5c"]
     gap = 2 * diff_end + r["difftap.3"]
 
@@ -105,10 +110,7 @@ def draw(rules, layout=None):
     li_width, li_space, li_over = r["li.1"], r["li.3"], r["li.5"]
     length = t.gate_length
     endcap = r["poly.8"]
-    pad_half = half + r["licon.8"]
-    pad_tall = half + r["licon.8a"]
     diff_end = half + r["licon.5c"]
-    long_half = half + r["m1.5"]
     short_half = half + r["m1.4"]
     wire = r["m1.1"] / 2
     rail_li = t.rail_li1_width / 2
@@ -186,8 +188,8 @@ def draw(rules, layout=None):
             d.rect("diff", strip[0] - diff_end, y0, strip[-1] + diff_end, y0 + width)
 
     # GATES AND PADS
-    shift_pad = r["li.1"] + r["li.3"] - max(half + r["licon.11"] + length / 2,
-                                            pad_half + r["poly.2"] / 2)
+    _, gate_step, strap_step = steps(rules)
+    shift_pad = strap_step - gate_step
     pad_x = {}
     for net, pad, x in gates:
         d.rect("poly", x - length / 2, n_y0 - endcap, x + length / 2, p_top + endcap, net)
