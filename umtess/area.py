@@ -7,7 +7,8 @@ from pathlib import Path
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 PAIRS = (("umtess__mux2tg_1", "sky130_fd_sc_hd__mux2_1"),
          ("umtess__cfglatch_1", "sky130_fd_sc_hd__dlxtp_1"),
-         ("umtess__mux4pass_1", "sky130_fd_sc_hd__mux4_2"))
+         ("umtess__mux4pass_1", "sky130_fd_sc_hd__mux4_2"),
+         ("umtess__famirror_1", "sky130_fd_sc_hd__fa_1"))
 
 
 class AreaError(Exception):
@@ -70,5 +71,9 @@ def report(lef_dir="lef", kit=None):
               "itself, switches through a transmission-gate tree and drives X from a two-finger",
               "inverter. The mux4pass_1 takes both polarities of each select from the",
               "configuration latches and has an NMOS pass tree, a level restorer with a keeper",
-              "and one output inverter.", ""]
+              "and one output inverter.", "",
+              "The kit's fa_1 is also a mirror adder with output inverters: 0.42 um core devices",
+              "with hvt PMOS, and inverters of 0.65 um NMOS and 1.0 um PMOS. The famirror_1 has",
+              "0.55 um PMOS throughout and 0.42 um NMOS, and runs A, B and CIN on met1 as the",
+              "fa_1 runs A and B.", ""]
     return "\n".join(lines)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from umtess.cells import cfglatch, fill, mux2tg, mux4pass, tap
+from umtess.cells import cfglatch, famirror, fill, mux2tg, mux4pass, tap
 
 
 @dataclass(frozen=True)
@@ -33,6 +33,8 @@ CELLS = {
     mux4pass.NAME: Cell(mux4pass.NAME, mux4pass.draw, mux4pass.PORTS, inputs=mux4pass.INPUTS,
                         outputs=mux4pass.OUTPUTS, legal=mux4pass.LEGAL,
                         settle_ns=mux4pass.SETTLE_NS, opposite_sides=True),
+    famirror.NAME: Cell(famirror.NAME, famirror.draw, famirror.PORTS, inputs=famirror.INPUTS,
+                        outputs=famirror.OUTPUTS),
 }
 
 DRAWERS = {name: cell.draw for name, cell in CELLS.items()}
