@@ -10,9 +10,10 @@ drawn shapes, a Verilog model whose specify block comes from the typical Liberty
 Liberty characterised by ``umtess/characterise/`` on the netlist of
 ``signoff extract``.
 
-Built so far are the tap cell, the two fill cells, the transmission-gate mux stage and
-the configuration latch, with the central sign-off configuration at two corners. Everything else below is
-planned, and each planned part stands as a row in ``signoff/pending``.
+Built so far are the tap cell, the two fill cells and the four central cells (the
+transmission-gate mux stage, the configuration latch, the switch mux and the mirror
+adder), with the central sign-off configuration at three corners. Everything else
+below is planned, and each planned part stands as a row in ``signoff/pending``.
 
 Leaf template
 -------------
@@ -80,8 +81,8 @@ clear of each other, because the router places them all in one instance. The ``l
 check of ``signoff`` judges that every metal is under a pin or an obstruction, but not
 that an access spot exists, so ``umtess/access.py`` finds the spots from the drawn
 shapes and ``tests/test_access.py`` holds every cell to the rule. The OpenROAD run in
-``runs/pin_access.md`` places one instance of each row cell on our site and has the
-detailed router reach every signal pin; the routed block of the central configuration
+``runs/pin_access.md`` places four instances of each row cell, one in each
+orientation, on our site and has the detailed router reach every signal pin; the routed block of the central configuration
 is what signs it off.
 
 Rows of our own
@@ -225,10 +226,17 @@ the loop, which works on hold the other way.
 The max_capacitance of Q and Q_N is 4 fF, one LUT leaf (2.6 fF on A0 of the mux
 stage) and its wire. Setup rises steeply with the load on Q (``runs/latch_setup_load.md``),
 so a larger rating would give every user of the cell setup times several times what a
-lightly loaded latch needs. signoff's arcs check simulates setup with 0.5 fF on the
-outputs, where the latch writes more than 30% inside the 4 fF table at one grid point
-at tt_025C_1v80; that item stands open in ``signoff/pending`` as a tool row, and the
-loaded-setup bench stands in for it at the rated load.
+lightly loaded latch needs. signoff's arcs check simulates setup and pulse width with
+0.5 fF on the outputs alone, where the latch writes more than 30% inside the 4 fF
+bound at the 10 ps GATE edge (setup at tt_025C_1v80 and ss_n40C_1v60, pulse width at
+ss_n40C_1v60). The configuration therefore declares both as a definition of our own
+(``models.differs``), and two rows of our own judge them at every point of the
+tables and every corner instead: at the table value a write stores at 0.5 fF and at
+4 fF (and, for pulse width, of both values), and at 0.7 of it a write fails in one of
+those cases at least, so no entry lies more than 30% above the bound of the case that
+sets it (``benches/latch_constraints.py``). Hold is still compared by signoff. The
+loaded-setup bench writes at every setup point with ngspice's default options as
+well.
 
 The latch is nine sites wide (9.8532 um2, 0.656 of ``sky130_fd_sc_hd__dlxtp_1``);
 ``doc/leaf_template.rst`` gives its layout.
@@ -245,12 +253,36 @@ a weak PMOS keeper fed back from it, and an output inverter. A rising input is s
 at cold slow NMOS, so this cell brings the corner ss_n40C_1v60, and its margin bench
 runs at tt, ss, ff, fs and sf at both temperature and both supply ends.
 
+The pass devices are 0.65 um, as wide as the NMOS row allows, because a narrow NMOS
+has a higher threshold and passes a lower 1. The restorer has a 1.26 um NMOS and a
+0.42 um PMOS that is 0.35 um long, and the keeper is 0.42 um wide and 0.5 um long. A
+restorer PMOS of 0.15 um did not switch at fs_n40C_1v60 with these pass devices, so
+the restorer PMOS is long like the keeper. ``doc/switch_mux_sizing.rst`` gives the
+method and the inner-node levels. The cell is 15 sites (16.422 um2, 0.729 of
+``sky130_fd_sc_hd__mux4_2``).
+
+Its arcs are taken from the side state that pulls against the selected path: every
+data input that changes no output before or after the edge sits at the level opposite
+to the output's, so the devices that are off leak against the moving node. That keeps
+24 of the 128 switching edges that the legal states give, and signoff's arcs check, which
+simulates the slowest side state, passes at all three corners. A passed 1 takes up to
+about 6 ns to reach X at ss_n40C_1v60, so each of its runs settles for 12 ns. The data
+inputs present about 10 fF, most of it the inner node and the keeper's current while
+the restorer turns.
+
 Full adder
 ~~~~~~~~~~
 
 ``umtess__famirror_1`` is the mirror full adder with an inverter on each output. The
 transmission-gate adder ``umtess__fatgate_1`` is drawn later for comparison, and both
 are measured beside ``sky130_fd_sc_hd__fa_1`` at every corner.
+
+The adder fits the 2.38 um template, so the template keeps its height. It is 19 sites
+(20.8012 um2, 1.039 of ``sky130_fd_sc_hd__fa_1``) with 0.42 um NMOS and 0.55 um PMOS
+throughout, chosen by a schematic study in the survey's fixture
+(``runs/famirror_sizing.md``). A, B and CIN run on met1 as pins, because one row of
+poly pads and one li1 lane fit between the diffusions and the three inputs
+interleave along the row.
 
 LUT4
 ----
@@ -487,9 +519,9 @@ cell the configuration does not list fails its ``liberty`` check.
      - Also judges
    * - ``signoff/central.toml``
      - in use
-     - tap, fill and mux stage now; latch, switch mux and mirror adder when drawn
-     - now the ``mux_driven`` recorded row; later the routed block of these cells,
-       the latch benches and the switch mux margin bench
+     - tap, fill and the four central cells
+     - the ``mux_driven`` recorded row, the latch benches and the switch mux margin
+       bench; later the routed block of these cells
    * - ``signoff/library.toml``
      - planned
      - every leaf cell and the LUT4 block
@@ -504,7 +536,7 @@ abutment in every flip, LVS, extraction, LEF, the check that no cell copies a ki
 logic, Liberty, and arcs against its own ngspice runs to 5% or 2 ps. It also compares
 the committed LEF, Liberty and Verilog with freshly built ones. The central
 configuration ends ``SIGNOFF OPEN`` at present, with only ``routed`` failing, because
-the routed block is placed and routed once all four central cells exist.
+its routed block is not built yet.
 
 A routed block places and routes every row cell of its configuration with
 OpenROAD-flow-scripts. The library's block is a structural netlist of the tile, with
@@ -538,7 +570,7 @@ The operating range is -40 C to 100 C at 1.60 V to 1.95 V.
      - ss
      - 1.60 V
      - -40 C
-     - added with the switch mux
+     - characterised, cold slow
    * - ff_n40C_1v95
      - ff
      - 1.95 V

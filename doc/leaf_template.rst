@@ -248,6 +248,85 @@ extracted netlist as well as on the schematic.
 Every pin has spots on met1 tracks. These are the ones that ``umtess/access.py``
 chooses together:
 
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - mcon at (um)
+     - met1 track
+   * - A0
+     - 0.28, 0.51
+     - 0.51
+   * - A1
+     - 1.14, 0.85
+     - 0.85
+   * - A2
+     - 3.98, 0.51
+     - 0.51
+   * - A3
+     - 3.12, 0.85
+     - 0.85
+   * - S0
+     - 0.845, 1.53
+     - 1.53
+   * - S0_N
+     - 0.445, 1.53
+     - 1.53
+   * - S1
+     - 2.30, 1.53
+     - 1.53
+   * - S1_N
+     - 1.80, 1.53
+     - 1.53
+   * - X
+     - 5.27, 0.51
+     - 0.51
+
+X's met1 strap cuts the tracks from 0.51 to 1.87 um at x = 5.27 um, so wiring that
+crosses the cell there uses met2.
+
+The drawn devices are those of the schematic, with the restorer NMOS and the output
+PMOS split into fingers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Total W (um)
+   * - pass N0 to N5
+     - 0.65 / 0.15 each
+     - 0.65 each
+   * - restorer NMOS N6A, N6B
+     - 0.63 / 0.15
+     - 1.26
+   * - restorer PMOS P0
+     - 0.42 / 0.35
+     - 0.42
+   * - keeper P1
+     - 0.42 / 0.5
+     - 0.42
+   * - output NMOS N7
+     - 0.42 / 0.15
+     - 0.42
+   * - output PMOS P2A, P2B
+     - 0.42 / 0.15
+     - 0.84
+
+The pass devices take the whole NMOS row, from an endcap and half of poly.2 above the
+cell edge to psd.5a under the nsdm boundary, which is 0.65 um. The restorer diffusion is 0.63 um high
+under N6A and N6B and 0.42 um under N7; it widens poly.4 past the N7 column and
+poly.7 before N6A, and the INNER_N pad sits over the narrow part at licon.14. The
+sizing itself is argued in the sizing study, ``runs/mux4pass_sizing.md``.
+
+The width is set by the two rows together. The NMOS row needs 6.11 um of diffusion
+and edges, four diffusions because the pass tree alone needs three. The PMOS row
+is one shared diffusion of 2.56 um, and it can start no further left than poly.4
+past the S0_N column, which rises through the PMOS height to the S0_N poly. The
+restorer NMOS then lies under the right end of that row, 1.0 um from the pass tree
+where difftap.3 asks for 0.27 um, and the cell needs 6.885 um, so 15 sites. The cell
+is in the central configuration and passes every check of ``signoff run`` there.
+
 Mirror adder
 ------------
 
@@ -351,81 +430,6 @@ The cell is 19 sites wide, 8.74 x 2.38 um (20.8012 um2), beside 20.0192 um2 for
    * - Pin
      - mcon at (um)
      - met1 track
-   * - A0
-     - 0.28, 0.51
-     - 0.51
-   * - A1
-     - 1.14, 0.85
-     - 0.85
-   * - A2
-     - 3.98, 0.51
-     - 0.51
-   * - A3
-     - 3.12, 0.85
-     - 0.85
-   * - S0
-     - 0.845, 1.53
-     - 1.53
-   * - S0_N
-     - 0.445, 1.53
-     - 1.53
-   * - S1
-     - 2.30, 1.53
-     - 1.53
-   * - S1_N
-     - 1.80, 1.53
-     - 1.53
-   * - X
-     - 5.27, 0.51
-     - 0.51
-
-X's met1 strap cuts the tracks from 0.51 to 1.87 um at x = 5.27 um, so wiring that
-crosses the cell there uses met2.
-
-The drawn devices are those of the schematic, with the restorer NMOS and the output
-PMOS split into fingers:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Devices
-     - W / L (um)
-     - Total W (um)
-   * - pass N0 to N5
-     - 0.65 / 0.15 each
-     - 0.65 each
-   * - restorer NMOS N6A, N6B
-     - 0.63 / 0.15
-     - 1.26
-   * - restorer PMOS P0
-     - 0.42 / 0.35
-     - 0.42
-   * - keeper P1
-     - 0.42 / 0.5
-     - 0.42
-   * - output NMOS N7
-     - 0.42 / 0.15
-     - 0.42
-   * - output PMOS P2A, P2B
-     - 0.42 / 0.15
-     - 0.84
-
-The pass devices take the whole NMOS row, from an endcap and half of poly.2 above the
-cell edge to psd.5a under the nsdm boundary, which is 0.65 um. The restorer diffusion is 0.63 um high
-under N6A and N6B and 0.42 um under N7; it widens poly.4 past the N7 column and
-poly.7 before N6A, and the INNER_N pad sits over the narrow part at licon.14. The
-sizing itself is argued in the sizing study, ``runs/mux4pass_sizing.md``.
-
-The width is set by the two rows together. The NMOS row needs 6.11 um of diffusion
-and edges, four diffusions because the pass tree alone needs three. The PMOS row
-is one shared diffusion of 2.56 um, and it can start no further left than poly.4
-past the S0_N column, which rises through the PMOS height to the S0_N poly. The
-restorer NMOS then lies under the right end of that row, 1.0 um from the pass tree
-where difftap.3 asks for 0.27 um, and the cell needs 6.885 um, so 15 sites. The cell
-passes drc, lvs, lef, original and abutment in ``signoff run`` on a configuration
-that lists it with the tap and fill cells, and drc and abutment with every cell of
-the library. It is not yet in ``signoff/central.toml``.
-
    * - A
      - 1.02, 1.19
      - 1.19
@@ -442,11 +446,9 @@ the library. It is not yet in ``signoff/central.toml``.
      - 8.44, 0.51
      - 0.51
 
-OpenROAD's detailed router reached all five pins in each of the four orientations with
-no DRC violation (``runs/famirror_pin_access.md``, on a copy of the pin-access block).
+OpenROAD's detailed router reaches all five pins in each of the four orientations with
+no DRC violation (``runs/pin_access.md``).
 Met1 blocks the tracks at 0.85, 1.19 and 1.53 um over most of the cell, and the
 obstructions cover parts of the tracks at 0.51 and 1.87 um, so wiring crosses the
-adder on met2 and above, as it crosses the kit's fa_1. The central configuration
-does not list the cell yet. It passes drc, lvs, lef, original and abutment in
-``signoff run`` on a copy of the central configuration that lists only the tap, the
-two fill cells and the adder. It has no Verilog model or Liberty yet.
+adder on met2 and above, as it crosses the kit's fa_1. The cell is in the central
+configuration and passes every check of ``signoff run`` there.

@@ -19,5 +19,14 @@ module umtess__famirror_1 (
   // Two equal inputs set COUT whatever CIN is, which the expression keeps where CIN is x.
   assign COUT = (A & B) | (A & CIN) | (B & CIN);
   assign SUM = A ^ B ^ CIN;
+
+  specify
+    (A => COUT) = (0.198, 0.289);
+    (A => SUM) = (0.413, 0.353);
+    (B => COUT) = (0.204, 0.285);
+    (B => SUM) = (0.409, 0.368);
+    (CIN => COUT) = (0.193, 0.262);
+    (CIN => SUM) = (0.378, 0.384);
+  endspecify
 endmodule
 `default_nettype wire

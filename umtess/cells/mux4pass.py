@@ -10,7 +10,7 @@ PORTS = ("A0", "A1", "A2", "A3", "S0", "S0_N", "S1", "S1_N", "X", "VGND", "VNB",
 INPUTS = ("A0", "A1", "A2", "A3", "S0", "S0_N", "S1", "S1_N")
 OUTPUTS = {"X": "(A0&S0_N&S1_N) | (A1&S0&S1_N) | (A2&S0_N&S1) | (A3&S0&S1)"}
 LEGAL = "(S0 ^ S0_N) & (S1 ^ S1_N)"
-SETTLE_NS = 12.0    # a passed 1 creeps up to the restorer's trip point for about 4 ns at ss_n40C_1v60
+SETTLE_NS = 12.0    # a passed 1 takes up to about 6 ns to reach X at ss_n40C_1v60
 INNER = "INNER"         # the inner node, labelled so that benches can probe it
 INNER_N = "INNER_N"
 

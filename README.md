@@ -28,7 +28,7 @@ that holds the sky130A kit, which comes with the machine image (there, /opt/pdk)
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell (`build/gds`), writes LEF (`build/lef`), extracts the cells with `signoff extract`, characterises them at both corners (`build/liberty`), writes the Verilog with its specify block (`build/verilog`) and the area report (`runs/area_central.md`) |
+| `make` | draws every cell (`build/gds`), writes LEF (`build/lef`), extracts the cells with `signoff extract`, characterises them at the three corners (`build/liberty`), writes the Verilog with its specify block (`build/verilog`) and the area report (`runs/area_central.md`) |
 | `make check` | builds as `make` does, makes the test venv in `build/venv` with pytest, runs the tests, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
 | `make pin-access` | writes the LEF and routes four mux stages and four latches in every orientation with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
 
@@ -52,12 +52,17 @@ Its last line is the verdict.
 
 `signoff/pending` also holds every cell, bench, fault and corner of the design that
 is not built yet, so it is empty only when all of them are. At present the
-central configuration ends `SIGNOFF OPEN`: its routed block does not exist yet, and
-one setup item of the latch stands as a tool row, because signoff simulates setup with
-0.5 fF on Q and Q_N while the latch's setup is characterised up to their 4 fF rating.
+central configuration ends `SIGNOFF OPEN`: every check passes for the four central
+cells and the tap and fill cells at tt_025C_1v80, ss_100C_1v60 and ss_n40C_1v60, and
+only its routed block, which does not exist yet, is open.
 
-The benches of the latch (retention, read disturbance, write and loaded setup) are
-rows of `signoff/central.toml`, and the planted fault `latch_feedback_open`
+The latch's setup and pulse width are the worse bound of 0.5 fF and its 4 fF rating
+on Q and Q_N, which signoff's arcs check (simulating at 0.5 fF) does not share. The
+configuration declares them as our own definition (`models.differs`), and the
+`latch_constraints` rows judge every table point at both loads instead.
+
+The benches of the latch (retention, read disturbance, write, loaded setup and
+constraints) are rows of `signoff/central.toml`, and the planted fault `latch_feedback_open`
 (`tests/faults/`) must make the retention row fail, which the faults check confirms.
 Two scripts in `benches/` are studies of our own, not sign-off: `latch_setup_load.py`
 (setup against the load on Q, `runs/latch_setup_load.md`) and `latch_setup_guard.py`
@@ -73,11 +78,15 @@ after `make`, from the project's root.
 | `umtess__fill_2` | 2 | 2.1896 | rails, well and implants |
 | `umtess__mux2tg_1` | 4 | 4.3792 | X = S ? A1 : A0, two transmission gates, S and S_N a legal pair with arcs from both, unbuffered (`dont_use`) |
 | `umtess__cfglatch_1` | 9 | 9.8532 | static latch, transparent while GATE is high, Q and Q_N both nodes of the storage loop, rated for 4 fF on each output |
+| `umtess__mux4pass_1` | 15 | 16.4220 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) through an NMOS pass tree, a level restorer with a keeper and an output inverter; S0/S0_N and S1/S1_N legal pairs |
+| `umtess__famirror_1` | 19 | 20.8012 | mirror full adder, SUM and COUT through output inverters; A, B and CIN on met1 |
 
 The mux stage is 0.389 of the area of `sky130_fd_sc_hd__mux2_1`, which also holds a
 select inverter and an output buffer. The latch is 0.656 of the area of
-`sky130_fd_sc_hd__dlxtp_1`, which buffers D and drives Q from an output inverter
-(`runs/area_central.md`).
+`sky130_fd_sc_hd__dlxtp_1`, which buffers D and drives Q from an output inverter.
+The switch mux is 0.729 of `sky130_fd_sc_hd__mux4_2` (22.52 um2). The mirror adder is
+1.039 of `sky130_fd_sc_hd__fa_1` (20.02 um2): 19 sites at our 2.38 um height against
+the kit's 16 at 2.72 um (`runs/area_central.md`).
 
 Our site `umtess_7t` is 2.38 um high and the kit's `unithd` is 2.72 um, so our cells
 cannot share rows with sky130_fd_sc_hd cells. OpenROAD refuses a floorplan with both
