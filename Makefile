@@ -54,8 +54,8 @@ views: all
 	cp build/verilog/*.v verilog/
 
 # PIN ACCESS
-# One of each row cell on our site, routed by OpenROAD on met1 to met3 with the
-# sky130hd technology LEF and tracks of OpenROAD-flow-scripts.
+# Four of each row cell on our site, one in each orientation, routed by OpenROAD
+# on met1 to met3 with the sky130hd technology LEF and tracks of OpenROAD-flow-scripts.
 FLOW_HOME ?= /opt/orfs/flow
 
 pin-access: lef

@@ -12,7 +12,10 @@ spec.loader.exec_module(check)
 
 MUX = "umtess__mux2tg_1"
 LATCH = "umtess__cfglatch_1"
-PINS = {MUX: ("A0", "A1", "S", "S_N", "X"), LATCH: ("D", "GATE", "Q", "Q_N")}
+PASS = "umtess__mux4pass_1"
+ADDER = "umtess__famirror_1"
+PINS = {MUX: ("A0", "A1", "S", "S_N", "X"), LATCH: ("D", "GATE", "Q", "Q_N"),
+        PASS: ("A0", "A1", "A2", "A3", "S0", "S0_N", "S1", "S1_N", "X"), ADDER: ("A", "B", "CIN", "COUT", "SUM")}
 CELLS = (("u_mux", MUX, "R0"), ("u_mux_my", MUX, "MY"), ("u_latch", LATCH, "R0"), ("u_latch_mx", LATCH, "MX"))
 ORIENTATIONS = {"R0", "MY", "MX", "R180"}
 
@@ -201,7 +204,7 @@ def test_cells_as_drawn_pass(tmp_path, capsys):
     out = tmp_path / "out"
     assert check.main([str(folder), str(out)]) == 0, capsys.readouterr().out
     printed = capsys.readouterr().out.splitlines()
-    assert MUX in printed and LATCH in printed
+    assert all(master in printed for master in PINS)
     access = check.read_access(out / "access.tsv")
     assert all(row[4] > 0 for row in access)
     for master, pins in PINS.items():

@@ -135,7 +135,7 @@ def access_table(access):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Route one of each umtess row cell and judge pin access.")
+    parser = argparse.ArgumentParser(description="Route four of each umtess row cell and judge pin access.")
     parser.add_argument("lef", help="folder with the umtess LEF files")
     parser.add_argument("out", help="folder for the results")
     parser.add_argument("--openroad", default="openroad")

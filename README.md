@@ -30,7 +30,7 @@ that holds the sky130A kit, which comes with the machine image (there, /opt/pdk)
 |---|---|
 | `make` | draws every cell (`build/gds`), writes LEF (`build/lef`), extracts the cells with `signoff extract`, characterises them at both corners (`build/liberty`), writes the Verilog with its specify block (`build/verilog`) and the area report (`runs/area_central.md`) |
 | `make check` | builds as `make` does, makes the test venv in `build/venv` with pytest, runs the tests, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
-| `make pin-access` | writes the LEF and routes four mux stages and four latches in every orientation with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
+| `make pin-access` | writes the LEF and routes four of each row cell (mux stage, latch, switch mux, mirror adder), one in each orientation, with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
 
 `make views` copies freshly built LEF, Liberty and Verilog over the committed ones
 after a change that moves them; sign-off compares the two in its `rebuilt` check.
