@@ -218,6 +218,34 @@ def test_opposite_sides_change_nothing_without_side_inputs():
             assert sides.events(pin, output) == every.events(pin, output)
 
 
+# LOAD ENERGY
+
+ADDER = {"SUM": "A^B^CIN", "COUT": "(A&B)|(A&CIN)|(B&CIN)"}
+
+
+def adder_run(state, pin):
+    logic = Logic(("A", "B", "CIN"), ADDER)
+    event = next(event for output in ADDER for event in logic.events(pin, output)
+                 if event.state() == state)
+    return logic, core.decks.Run("t0000", {}, {"SUM": 2e-15, "COUT": 3e-15}, 1e-9, 1e-11,
+                                 {"kind": "t", "event": event, "events": [event]})
+
+
+def test_load_energy_counts_the_other_output_that_rises():
+    # A falls with B=1, CIN=0: COUT falls and SUM rises, so COUT's fall arc pays for SUM
+    logic, run = adder_run({"A": 1, "B": 1, "CIN": 0}, "A")
+    assert core.load_energy(logic, run, VDD) == pytest.approx(2e-15 * VDD ** 2)
+
+
+def test_load_energy_counts_only_outputs_that_rise():
+    # A rises with B=1, CIN=0: COUT rises and SUM falls
+    logic, run = adder_run({"A": 0, "B": 1, "CIN": 0}, "A")
+    assert core.load_energy(logic, run, VDD) == pytest.approx(3e-15 * VDD ** 2)
+    # A falls with B=0, CIN=0: SUM falls and COUT stays low
+    logic, run = adder_run({"A": 1, "B": 0, "CIN": 0}, "A")
+    assert core.load_energy(logic, run, VDD) == 0
+
+
 def test_functions_and_legal_pairs():
     assert evaluate("!A ^ B", {"A": 0, "B": 1}) is False
     assert evaluate("(A0&!S) | (A1&S)", {"A0": 1, "A1": 0, "S": 0}) is True

@@ -363,10 +363,8 @@ def assemble(name, logic, vdd, results, leakage):
                     return (run.info["kind"] == "t" and event.pin == pin
                             and event.output == output and event.output_edge == edge)
 
-                def internal(run, found, edge=edge):
-                    charged = 0.0
-                    if edge == "rise" and description.buffered:
-                        charged = run.loads[output] * vdd ** 2
+                def internal(run, found):
+                    charged = load_energy(logic, run, vdd) if description.buffered else 0.0
                     return (found["energy"] - charged) * 1e12
 
                 tables[f"cell_{edge}"] = table(results, select,
@@ -379,6 +377,15 @@ def assemble(name, logic, vdd, results, leakage):
             entry.power.append(liberty.Power(pin, tables["rise_power"], tables["fall_power"]))
         cell.pins.append(entry)
     return cell
+
+
+def load_energy(logic, run, vdd):
+    """CV2 that the supplies put into the loads of every output that rises in a run, which
+    the internal energy of a buffered cell leaves out, whichever output's arc it is."""
+    event = run.info["event"]
+    before, after = event.state(), event.after(logic.followers)
+    return sum(run.loads[output] * vdd ** 2 for output, function in logic.outputs.items()
+               if not evaluate(function, before) and evaluate(function, after))
 
 
 def when(state):
