@@ -2,7 +2,8 @@ Design review
 =============
 
 Two reviews of the plan found the faults below, the first before any design work and
-the second later, from the plan and the specification. Each row is a fault with its
+the second later, from the plan and the specification. A third reviewed the switch
+mux as sized and drawn, and the corner list, on the extracted cell. Each row is a fault with its
 failing case. The last column names the test or run that covers it, or the part whose
 arrival will cover it. Of the second review's cases, the mux stage's was simulated,
 two were worked by arithmetic, and the other three are entered as written because
@@ -134,7 +135,8 @@ Second review
      - The switch mux, tile and macro are characterised at the slowest routing
        corner in the first release; adding fs_n40C_1v60 changes the corner list,
        so it gets a design review of its own before the switch mux is drawn.
-     - Not covered yet: the switch mux and its corners.
+     - Not covered yet. The review of the drawn switch mux (below, first case)
+       confirmed the fault and keeps ``plan:corner:fs_n40C_1v60`` open.
    * - Liberty for the unbuffered mux stage gives A0 one fixed capacitance, so the
        20 fF on X is in neither the driver's arc nor the stage's.
      - serious
@@ -163,3 +165,85 @@ Second review
      - minor
      - The locked row now allows 335.1 um2, the 0.55 ratio that it states.
      - The tile_area bench, once the tile is drawn (``plan:bench:tile_area``).
+
+Switch mux and corner list
+--------------------------
+
+This review ran the extracted switch mux (5 fF on X, 10 ps edge on A0 unless stated)
+at the 20 corners of the operating range, with kit inverters and our latches as
+drivers, and with local mismatch. Its decks are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ss_n40C_1v60 Liberty does not bound the switch mux. A0 to X rises in
+       9.66 ns at fs_n40C_1v60 against 4.77 ns at ss_n40C_1v60 (8.95 to 11.42 ns
+       against 4.29 to 5.36 ns over 0.5 to 32 fF); select to X with latch drivers
+       takes 9.73 ns at fs; two switch-mux hops take 20.0 ns at fs and 9.59 ns at ss.
+     - serious
+     - fs_n40C_1v60 to become a characterised corner. Not done in this change: a
+       signoff configuration judges every cell at every corner, and a first
+       characterisation of the central cells at fs_n40C_1v60 stopped on a negative
+       pin charge of S1_N (the rising inner node couples back through the pass
+       device), so the corner needs the pin-charge window and its own review first.
+     - The margin bench reports the rise at fs_n40C_1v60 at every run
+       (``runs/mux4pass_margin.md``); the corner stays open as
+       ``plan:corner:fs_n40C_1v60`` in ``signoff/pending``.
+   * - Local mismatch makes the cold rise several times slower than the corner
+       value: fs_mm at -40 C and 1.60 V, 500 instances, median 9.4 ns, p99 30.7 ns,
+       maximum 39.2 ns; ss_mm, 200 instances, maximum 13.1 ns. Every sample
+       switched.
+     - serious
+     - A derate for this arc from a Monte Carlo run of the margin bench, or the cold
+       corner stated as unsupported by the pass-transistor tile with the
+       transmission-gate mux as the cold option. Not done yet.
+     - Not covered yet: ``plan:bench:switch_mux_mismatch`` in ``signoff/pending``.
+   * - The restorer has almost no DC margin at fs_n40C_1v60: its trip point is
+       0.706 V and INNER sits at 0.691 V one nanosecond after the edge, so the rise
+       rests on subthreshold creep. Below the operating range it grows fast (12.1 ns
+       at 1.58 V, 32.6 ns at 1.50 V), and a third or fourth restorer finger gives
+       only 9.08 or 8.89 ns.
+     - serious
+     - No sizing within nfet_01v8 and pfet_01v8 recovers it. The operating range
+       stops at 1.60 V at the cell pins, which the datasheet must state; the
+       transmission-gate mux is the cold option.
+     - The margin bench at fs_n40C_1v60 (``runs/mux4pass_margin.md``) and the sizing
+       note (``doc/switch_mux_sizing.rst``).
+   * - X rises with a 1.96 ns slew into 32 fF at fs_n40C_1v60, beyond the 1.5 ns top
+       of the transition index; 0.62 ns at ss_n40C_1v60.
+     - minor now
+     - Within range at every characterised corner. The transition index is to grow
+       with the fs_n40C_1v60 corner.
+     - ``plan:corner:fs_n40C_1v60``.
+   * - About 10 fF on each data pin (charge over swing, worst state) overstates the
+       load: a real W_IN net draws 27.6 fF rising and 55.2 fF falling at
+       fs_n40C_1v60, the falling figure holding the keeper's fight current, and
+       drives like less than 32 fF.
+     - minor
+     - None. The Liberty gives rise_capacitance and fall_capacitance apart, and
+       capacitance is the worse of the two, which errs on the heavy side.
+     - signoff's arcs check holds the pin capacitance within 1.35 of its own runs.
+   * - The sizing figures quoted from a schematic with 2 fF on INNER (4.8 ns at fs,
+       3 ns at ss, -40 C, 1.60 V) understate the drawn cell (9.66 and 4.77 ns).
+     - minor
+     - The sizing note gives the extracted figures of the margin bench.
+     - ``doc/switch_mux_sizing.rst`` and ``runs/mux4pass_margin.md``.
+   * - The plan's rule of 0.15 um gates unless a keeper needs more does not allow the
+       0.35 um restorer PMOS, and with 0.15 um the extracted cell rises in 44.5 ns at
+       fs_n40C_1v60.
+     - minor
+     - The restorer PMOS is long like the keeper, with the reason, in
+       ``doc/architecture.rst``.
+     - The margin bench.
+
+What held: the restorer switched and the keeper lost at all 20 corners, with a 1.5 ns
+edge, on the A3 path, with a kit inverter or another switch mux as driver, and under
+mismatch at fs -40 C and 100 C, 1.95 V; select changes driven by latches, with Q and
+Q_N skewed either way, gave no glitch and the right final level; and data inputs
+toggling under the select latches left Q at 1.34 V at worst (sf, 100 C, 1.60 V),
+from which it recovered.
