@@ -15,7 +15,7 @@ EXTRACTED := $(TIMED:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/liberty/central_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds lef liberty verilog area views pin-access test signoff check clean
+.PHONY: all gds lef liberty verilog area views pin-access margin test signoff check clean
 
 all: gds lef liberty verilog area
 
@@ -61,6 +61,14 @@ FLOW_HOME ?= /opt/orfs/flow
 pin-access: lef
 	FLOW_HOME=$(FLOW_HOME) $(PYTHON) flow/pin_access/check.py build/lef build/pin_access
 
+# SWITCH MUX MARGIN
+# The margin deck at all 20 corners of the operating range on the extracted netlist;
+# the configuration holds no fs or sf corner, so this is the gate for them.
+MARGIN_JOBS ?= 2
+
+margin: $(EXTRACTED)
+	$(PYTHON) benches/mux4pass_margin.py --jobs $(MARGIN_JOBS) --report build/mux4pass_margin.md
+
 # TESTS AND SIGN-OFF
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -73,7 +81,7 @@ test: $(VENV)/bin/pytest $(GDS) $(EXTRACTED)
 signoff: all
 	signoff run $(CONFIG)
 
-check: all test
+check: all test margin
 	signoff run $(CONFIG); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

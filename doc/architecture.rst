@@ -577,7 +577,12 @@ The operating range is -40 C to 100 C at 1.60 V to 1.95 V.
      - -40 C
      - added after the central cells pass
 
-The restorer, keeper and latch write benches also run at fs and sf at both ends of
-temperature and supply. Whether fs_n40C_1v60 becomes a characterised corner of the
-switch mux, the tile and the macro is left to a design review of the corner list
-before the switch mux is drawn.
+The switch mux margin bench also runs at fs, sf and ff at both ends of temperature
+and supply, from its own command (``make margin``), and the latch benches are to
+follow there. The design review of the drawn switch mux found that it passes a 1 in
+9.7 ns at fs_n40C_1v60, twice its time at ss_n40C_1v60, so the Liberty does not bound
+it at that corner. Making fs_n40C_1v60 a characterised corner is open: every cell of a
+configuration is judged at every corner, and a first characterisation of the central
+cells there stopped on a negative pin charge of a select (the rising inner node
+couples back through the pass device), so the corner needs a change to the pin
+charge measurement and a design review of its own (``signoff/pending``).

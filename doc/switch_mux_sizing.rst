@@ -123,15 +123,23 @@ Chosen sizes
 The committed sizing switches at every corner of the operating range. On the
 schematic its worst rise is 4.35 ns at fs_n40C_1v60 and its worst fall 0.459 ns at
 ss_n40C_1v60, and with 2 fF on INNER the rise at fs_n40C_1v60 grows to 4.84 ns
-(``runs/mux4pass_sizing.md``). The margin bench over the same 20 corners gives the
-same figures (``runs/mux4pass_margin.md``).
+(``runs/mux4pass_sizing.md``).
+
+The drawn cell is slower. On the extracted netlist the margin bench gives a worst
+rise of 9.63 ns at fs_n40C_1v60 and 4.75 ns at ss_n40C_1v60, and a worst fall of
+0.627 ns at ss_n40C_1v60, and every corner passes (``runs/mux4pass_margin.md``). The
+wiring and junctions of MID0, MID1 and INNER roughly double the cold rise of the
+schematic, and the design review of the drawn cell found the same 9.66 ns.
 
 Limits of the study
 -------------------
 
-- Only the schematic was run. The extracted layout adds wiring and junction
-  capacitance on MID0, MID1 and INNER, and the margin bench is run again on it.
+- The sizes were chosen on the schematic. The extracted layout adds wiring and
+  junction capacitance on MID0, MID1 and INNER, and its margin run above is the
+  figure to use.
 - Pass devices wider than 0.65 um and other restorer NMOS widths were not run.
-- Mismatch was not run. At fs_n40C_1v60 the 29 mV margin after 2 ns is of the order
-  of the threshold mismatch of the restorer's devices, so a mismatched part may rise
-  more slowly there, although the margin after 20 ns is 123 mV.
+- Mismatch was not run here. At fs_n40C_1v60 the 29 mV margin after 2 ns is of the
+  order of the threshold mismatch of the restorer's devices. The design review of
+  the drawn cell ran 500 mismatch samples there: every sample switched, with a median
+  rise of 9.4 ns and a worst of 39.2 ns (``doc/design_review.rst``, switch mux and
+  corner list). That run is not yet a bench of the project.

@@ -150,3 +150,28 @@ def test_a_missing_kit_fails(monkeypatch, tmp_path):
     outputs(monkeypatch)
     monkeypatch.delenv("PDK_ROOT")
     assert command(tmp_path) != 0
+
+
+# CROSS-CHECK AGAINST LIBERTY
+
+def test_cold_delays_agree_with_the_liberty_of_the_extracted_cell(tmp_path):
+    # The deck's edges on A take 0.1 ns from rail to rail, a 0.06 ns Liberty transition;
+    # 5 fF on X lies between the 4 and 8 fF columns.
+    import numpy as np
+    from umtess import liberty
+    netlist = ROOT / "build" / "extracted" / f"{bench.CELL}.spice"
+    corner = next(c for c in bench.corners() if c["name"] == "ss_n40C_1v60")
+    result = bench.run_corner(corner, bench.DECK.read_text(), netlist,
+                              bench.os.environ["PDK_ROOT"], tmp_path)
+    assert result["reasons"] == []
+    cell = liberty.read(ROOT / "liberty" / "central_ss_n40C_1v60.lib").cell(bench.CELL)
+    expected = {}
+    for timing in cell.pin("X").timing:
+        if timing.related_pin in ("A0", "A1", "A2", "A3"):
+            for kind, name in (("cell_rise", "rise_ns"), ("cell_fall", "fall_ns")):
+                table = timing.tables[kind]
+                row = table.values[table.index_1.index(0.06)]
+                value = float(np.interp(0.005, table.index_2, row))
+                expected[name] = max(expected.get(name, 0.0), value)
+    for name in ("rise_ns", "fall_ns"):
+        assert result["figures"][name] == pytest.approx(expected[name], rel=0.05)

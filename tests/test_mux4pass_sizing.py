@@ -19,9 +19,9 @@ def test_roles_follow_the_connections():
     roles = {device["name"]: device["role"] for device in cell["devices"]}
     assert [name for name, role in roles.items() if role == "pass"] == \
         ["XN0", "XN1", "XN2", "XN3", "XN4", "XN5"]
-    assert roles["XN6"] == "restorer_n" and roles["XP0"] == "restorer_p"
+    assert roles["XN6A"] == roles["XN6B"] == "restorer_n" and roles["XP0"] == "restorer_p"
     assert roles["XP1"] == "keeper"
-    assert roles["XN7"] == "output_n" and roles["XP2"] == "output_p"
+    assert roles["XN7"] == "output_n" and roles["XP2A"] == roles["XP2B"] == "output_p"
 
 
 def test_one_role_changes_and_the_rest_stays():

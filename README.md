@@ -30,6 +30,7 @@ that holds the sky130A kit, which comes with the machine image (there, /opt/pdk)
 |---|---|
 | `make` | draws every cell (`build/gds`), writes LEF (`build/lef`), extracts the cells with `signoff extract`, characterises them at the three corners (`build/liberty`), writes the Verilog with its specify block (`build/verilog`) and the area report (`runs/area_central.md`) |
 | `make check` | builds as `make` does, makes the test venv in `build/venv` with pytest, runs the tests, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
+| `make margin` | runs the switch mux margin deck at all 20 corners of the operating range (tt, ss, ff, fs, sf; -40 C, 100 C; 1.60 V, 1.95 V) on the extracted netlist and fails if X misses its rail at any; part of `make check`, with the table in `build/mux4pass_margin.md` (the committed run is `runs/mux4pass_margin.md`) |
 | `make pin-access` | writes the LEF and routes four of each row cell (mux stage, latch, switch mux, mirror adder), one in each orientation, with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
 
 `make views` copies freshly built LEF, Liberty and Verilog over the committed ones
@@ -64,10 +65,16 @@ configuration declares them as our own definition (`models.differs`), and the
 The benches of the latch (retention, read disturbance, write, loaded setup and
 constraints) are rows of `signoff/central.toml`, and the planted fault `latch_feedback_open`
 (`tests/faults/`) must make the retention row fail, which the faults check confirms.
-Two scripts in `benches/` are studies of our own, not sign-off: `latch_setup_load.py`
-(setup against the load on Q, `runs/latch_setup_load.md`) and `latch_setup_guard.py`
-(the setup bounds under other ngspice options, `runs/latch_setup_guard.md`). Each runs
-after `make`, from the project's root.
+The switch mux margin bench is a row of the configuration at its three corners, each
+at -40 C and 100 C and at 1.60 V and 1.95 V; `make margin` runs the same deck at the
+skewed and fast corners, which the configuration does not hold.
+
+Four scripts in `benches/` are studies of our own, not sign-off: `latch_setup_load.py`
+(setup against the load on Q, `runs/latch_setup_load.md`), `latch_setup_guard.py`
+(the setup bounds under other ngspice options, `runs/latch_setup_guard.md`),
+`mux4pass_sizing.py` (the switch mux sizing, `runs/mux4pass_sizing.md`) and
+`famirror_sizing.py` (the adder sizing, `runs/famirror_sizing.md`). Each runs after
+`make`, from the project's root.
 
 ## Cells
 
