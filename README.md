@@ -95,6 +95,13 @@ The switch mux is 0.729 of `sky130_fd_sc_hd__mux4_2` (22.52 um2). The mirror add
 1.039 of `sky130_fd_sc_hd__fa_1` (20.02 um2): 19 sites at our 2.38 um height against
 the kit's 16 at 2.72 um (`runs/area_central.md`).
 
+The switch mux is slowest when it passes a 1 cold: its Liberty gives up to 5.1 ns
+from a data input and 6.3 ns from a select at ss_n40C_1v60. At fs_n40C_1v60, which
+the Liberty does not cover, the margin bench measures 9.6 ns with 5 fF on X
+(`runs/mux4pass_margin.md`), and `signoff/pending` keeps that corner open. Its data
+inputs present about 10 fF each, most of it the inner node and the keeper's current
+while the restorer turns.
+
 Our site `umtess_7t` is 2.38 um high and the kit's `unithd` is 2.72 um, so our cells
 cannot share rows with sky130_fd_sc_hd cells. OpenROAD refuses a floorplan with both
 sites (IFP-0054, `runs/mixed_rows.md`). A block built from our cells therefore uses
