@@ -9,14 +9,13 @@ from conftest import CASES, ROOT
 from umtess import liberty
 
 CASE = CASES / "sta"
-STAGE = re.compile(r"^\s*(\S+)\s+(\S+)\s+[\^v]\s+u_mux/X \(umtess__mux2tg_1\)$", re.M)
 
 
-def stage_delay(report):
-    """Delay of u_mux on the one path that report_checks printed through u_mux/S_N."""
-    if "u_mux/S_N (umtess__mux2tg_1)" not in report:
-        raise ValueError(f"no path through u_mux/S_N in:\n{report}")
-    found = STAGE.findall(report)
+def stage_delay(report, select="S_N", cell="umtess__mux2tg_1"):
+    """Delay of u_mux on the one path that report_checks printed through its select."""
+    if f"u_mux/{select} ({cell})" not in report:
+        raise ValueError(f"no path through u_mux/{select} in:\n{report}")
+    found = re.findall(rf"^\s*(\S+)\s+(\S+)\s+[\^v]\s+u_mux/X \({cell}\)$", report, re.M)
     if len(found) != 1:
         raise ValueError(f"{len(found)} lines for u_mux/X in:\n{report}")
     delay = float(found[0][0])
@@ -51,6 +50,136 @@ def test_path_through_the_inverse_select_is_timed():
 def test_report_without_a_timed_path_fails(report):
     with pytest.raises(ValueError):
         stage_delay(report)
+
+
+# SWITCH MUX SELECT
+
+def grid_entry(path, cell, related, slew, load):
+    """The worse edge's delay entry of an X arc at one grid point."""
+    [arc] = [timing for timing in liberty.read(path).cell(cell).pin("X").timing
+             if timing.related_pin == related]
+    tables = [arc.tables[kind] for kind in ("cell_rise", "cell_fall")]
+    return max(table.values[table.index_1.index(slew)][table.index_2.index(load)] for table in tables)
+
+
+def test_path_through_the_switch_mux_upper_select_is_timed():
+    assert shutil.which("sta"), "sta is not on PATH"
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "switch_select.tcl")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Startpoint: s1 (input port clocked by clk)" in done.stdout, done.stdout
+    assert "Endpoint: x (output port clocked by clk)" in done.stdout, done.stdout
+
+    # 0.06 ns and 0.016 pF in the SDC are grid points of the tables
+    table = grid_entry(ROOT / "liberty" / "central_tt_025C_1v80.lib", "umtess__mux4pass_1", "S1", 0.06, 0.016)
+    assert stage_delay(done.stdout, "S1", "umtess__mux4pass_1") == pytest.approx(table, abs=6e-5)
+
+
+@pytest.mark.parametrize("report", [
+    "No paths found.\n",
+    "   0.0000    1.0000 ^ u_mux/S0 (umtess__mux4pass_1)\n   0.4893    1.4893 ^ u_mux/X (umtess__mux4pass_1)\n",
+    "   0.0000    1.0000 ^ u_mux/S1 (umtess__mux4pass_1)\n   0.4893    1.4893 ^ u_mux/X (umtess__mux2tg_1)\n",
+    "   0.0000    1.0000 ^ u_mux/S1 (umtess__mux4pass_1)\n   -0.4893    0.5107 ^ u_mux/X (umtess__mux4pass_1)\n",
+])
+def test_switch_mux_report_without_a_timed_select_path_fails(report):
+    with pytest.raises(ValueError):
+        stage_delay(report, "S1", "umtess__mux4pass_1")
+
+
+# RIPPLE CARRY CHAIN
+
+ADDER = "umtess__famirror_1"
+ADDER_LIBERTY = ROOT / "liberty" / "central_ss_n40C_1v60.lib"
+
+
+def chain_stages(report):
+    """(edge, first stage, second stage) of each path that report_checks printed
+    from a[0] through both carries to cout."""
+    paths = report.split("Startpoint: ")[1:]
+    if not paths:
+        raise ValueError(f"no path in:\n{report}")
+    found = []
+    for path in paths:
+        stages = [re.findall(rf"^\s*(\S+)\s+\S+\s+([\^v])\s+u_bit{bit}/COUT \({ADDER}\)$", path, re.M)
+                  for bit in (0, 1)]
+        if not path.startswith("a[0] (input port") or "Endpoint: cout (output port" not in path \
+                or f"u_bit0/A ({ADDER})" not in path or f"u_bit1/CIN ({ADDER})" not in path \
+                or [len(stage) for stage in stages] != [1, 1] or stages[0][0][1] != stages[1][0][1]:
+            raise ValueError(f"unread path:\n{path}")
+        delays = [float(stage[0][0]) for stage in stages]
+        if not all(math.isfinite(delay) and delay > 0 for delay in delays):
+            raise ValueError(f"stage delays {delays} in:\n{path}")
+        found.append(("rise" if stages[0][0][1] == "^" else "fall", *delays))
+    return found
+
+
+def along_load(table, slew, load):
+    """A delay table's row at a grid slew, interpolated in load as OpenSTA does."""
+    row = table.values[table.index_1.index(slew)]
+    loads = table.index_2
+    if not loads[0] <= load <= loads[-1]:
+        raise ValueError(f"load {load} is off the table")
+    upper = next(i for i in range(1, len(loads)) if load <= loads[i])
+    share = (load - loads[upper - 1]) / (loads[upper] - loads[upper - 1])
+    return row[upper - 1] + share * (row[upper] - row[upper - 1])
+
+
+def test_ripple_carry_through_both_adders_is_timed():
+    assert shutil.which("sta"), "sta is not on PATH"
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "ripple.tcl")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr
+    found = chain_stages(done.stdout)
+    assert [edge for edge, *_ in found] == ["rise", "fall"], done.stdout
+
+    # The first stage sees the SDC's 0.14 ns, a grid point, but its load is the
+    # carry-in of bit 1, which lies between two load points and differs by edge.
+    # So each edge is checked against its row interpolated at that pin's capacitance.
+    cell = liberty.read(ADDER_LIBERTY).cell(ADDER)
+    [arc] = [timing for timing in cell.pin("COUT").timing if timing.related_pin == "A"]
+    carry_in = cell.pin("CIN")
+    expected = {"rise": along_load(arc.tables["cell_rise"], 0.14, carry_in.rise_capacitance),
+                "fall": along_load(arc.tables["cell_fall"], 0.14, carry_in.fall_capacitance)}
+    for edge, first, _ in found:
+        assert first == pytest.approx(expected[edge], abs=6e-5), edge
+    assert max(first for _, first, _ in found) == pytest.approx(max(expected.values()), abs=6e-5)
+
+
+def test_load_interpolation_stops_at_the_table_ends():
+    table = liberty.Table("delay_1x3", (0.14,), (0.004, 0.008, 0.016), [(0.3, 0.5, 0.6)])
+    assert along_load(table, 0.14, 0.008) == 0.5
+    assert along_load(table, 0.14, 0.006) == pytest.approx(0.4)
+    assert along_load(table, 0.14, 0.012) == pytest.approx(0.55)
+    for load in (0.0039, 0.0161):
+        with pytest.raises(ValueError):
+            along_load(table, 0.14, load)
+    with pytest.raises(ValueError):
+        along_load(table, 0.06, 0.008)
+
+
+CHAIN = "Startpoint: a[0] (input port clocked by clk)\nEndpoint: cout (output port clocked by clk)\n" \
+        "   0.0000    1.0000 ^ u_bit0/A (umtess__famirror_1)\n" \
+        "   0.3374    1.3374 ^ u_bit0/COUT (umtess__famirror_1)\n" \
+        "   0.0000    1.3374 ^ u_bit1/CIN (umtess__famirror_1)\n" \
+        "   0.3952    1.7327 ^ u_bit1/COUT (umtess__famirror_1)\n"
+
+
+def test_chain_report_is_read():
+    assert chain_stages(CHAIN) == [("rise", 0.3374, 0.3952)]
+
+
+@pytest.mark.parametrize("report", [
+    "No paths found.\n",
+    CHAIN.replace("u_bit1/CIN", "u_bit1/B"),
+    CHAIN.replace("Endpoint: cout", "Endpoint: sum[1]"),
+    CHAIN.replace("1.3374 ^ u_bit0/COUT", "1.3374 v u_bit0/COUT"),
+    CHAIN.replace("0.3952    1.7327", "inf    inf"),
+    CHAIN.replace("   0.3952    1.7327 ^ u_bit1/COUT (umtess__famirror_1)\n", ""),
+])
+def test_chain_report_without_both_stages_fails(report):
+    with pytest.raises(ValueError):
+        chain_stages(report)
 
 
 # LATCH SETUP AND HOLD

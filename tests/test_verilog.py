@@ -303,6 +303,108 @@ def test_latch_model_writes_while_gate_is_high_and_holds_while_low(tmp_path):
     assert edges == {"gate_0.3": "0", "gate_0.5": "1", "d_0.2": "1", "d_0.3": "0"}, text
 
 
+# SWITCH MUX AND ADDER MODELS IN ICARUS
+# The edge checks take their delays from the committed models, so a rewritten
+# specify block moves the expected times with it.
+
+PATH = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);$")
+
+
+def model_delays(text):
+    """(rise, fall) of every simple path in a model's specify block."""
+    block = re.search(r"^  specify\n(.*?)^  endspecify$", text, re.M | re.S)
+    if not block:
+        raise ValueError("the model has no specify block")
+    found = {}
+    for line in block.group(1).splitlines():
+        match = PATH.match(line)
+        if not match:
+            raise ValueError(f"unread specify line: {line}")
+        found[match[1], match[2]] = (float(match[3]), float(match[4]))
+    return found
+
+
+@pytest.mark.parametrize("text", [
+    "module plain ();\nendmodule\n",
+    "  specify\n    (A => X) = (0.350, 0.411);\n    (B => X) = 0.350;\n  endspecify\n",
+    "  specify\n    (A => X) = (0.350, nan);\n  endspecify\n",
+])
+def test_model_without_readable_paths_fails(text):
+    with pytest.raises(ValueError):
+        model_delays(text)
+
+
+def edge_changes(text, output):
+    """Each edge the bench marks, with the (delay, value) of every change of
+    output that follows it before the next edge."""
+    found = {}
+    for line in text.splitlines():
+        edge = re.fullmatch(r"edge (\S+) (\S+)", line)
+        change = re.fullmatch(rf"change (\S+) {output}=(\S)", line)
+        if edge:
+            name, start = edge[1], float(edge[2])
+            found[name] = []
+        elif change:
+            if not found:
+                raise ValueError(f"{output} changed before the first edge")
+            found[name].append((round(float(change[1]) - start, 3), change[2]))
+    return found
+
+
+def switch_mux_x(data, s0, s0_n, s1, s1_n):
+    sides = {("1", "0"): 1, ("0", "1"): 0}
+    if (s0, s0_n) not in sides or (s1, s1_n) not in sides:
+        return "x"
+    value = data[2 * sides[s1, s1_n] + sides[s0, s0_n]]
+    return value if value in "01" else "x"
+
+
+def test_switch_mux_model_is_x_unless_both_select_pairs_differ(tmp_path):
+    model = ROOT / "verilog" / "umtess__mux4pass_1.v"
+    text = simulate(tmp_path, CASE / "mux4pass_tb.v", model)
+    states = re.findall(r"^state A0=(\S) A1=(\S) A2=(\S) A3=(\S) "
+                        r"S0=(\S) S0_N=(\S) S1=(\S) S1_N=(\S) X=(\S)$", text, re.M)
+    assert len(states) == 81 * 256, text[-2000:]
+    for *data, s0, s0_n, s1, s1_n, x in states:
+        assert x == switch_mux_x(data, s0, s0_n, s1, s1_n), \
+            f"A={''.join(data)} S0={s0} S0_N={s0_n} S1={s1} S1_N={s1_n} gives X={x}"
+    assert {state[-1] for state in states if state[4] == state[5] or state[6] == state[7]} == {"x"}
+
+    # S1 rising moves X from A0 (1) to A2 (0); A2 then rises. S1 and S1_N switch
+    # together, and of two paths that fire at once Icarus takes the shorter.
+    delays = model_delays(model.read_text())
+    select = min(delays["S1", "X"][1], delays["S1_N", "X"][1])
+    changes = edge_changes(text, "X")
+    assert changes == {"select": [(select, "0")], "data": [(delays["A2", "X"][0], "1")]}, changes
+
+
+def majority(*inputs):
+    for level in "01":
+        if inputs.count(level) >= 2:
+            return level
+    return "x"
+
+
+def parity(*inputs):
+    return "x" if "x" in inputs else str(sum(map(int, inputs)) % 2)
+
+
+def test_adder_model_adds_and_keeps_a_carry_the_other_inputs_agree_on(tmp_path):
+    model = ROOT / "verilog" / "umtess__famirror_1.v"
+    text = simulate(tmp_path, CASE / "famirror_tb.v", model)
+    states = re.findall(r"^state A=(\S) B=(\S) CIN=(\S) SUM=(\S) COUT=(\S)$", text, re.M)
+    assert len(states) == 8 + 3 * 4, text
+    for a, b, cin, total, carry in states:
+        assert (total, carry) == (parity(a, b, cin), majority(a, b, cin)), \
+            f"A={a} B={b} CIN={cin} gives SUM={total} COUT={carry}"
+    assert sum(1 for *inputs, _, carry in states if "x" in inputs and carry != "x") == 6
+
+    # CIN rising with A=1 and B=0 raises COUT and drops SUM.
+    delays = model_delays(model.read_text())
+    assert edge_changes(text, "COUT") == {"carry": [(delays["CIN", "COUT"][0], "1")]}, text
+    assert edge_changes(text, "SUM") == {"carry": [(delays["CIN", "SUM"][1], "0")]}, text
+
+
 # MODELS IN YOSYS
 
 @pytest.mark.parametrize("options", ["", "-lib"])
@@ -311,6 +413,16 @@ def test_latch_model_with_its_specify_block_reads_in_yosys(tmp_path, options):
     model = tmp_path / "umtess__cfglatch_1.v"
     model.write_text(with_specify((ROOT / "verilog" / "umtess__cfglatch_1.v").read_text(), latch()))
     done = subprocess.run(["yosys", "-q", "-p", f"read_verilog {options} {model}; hierarchy -top umtess__cfglatch_1"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("options", ["", "-lib"])
+@pytest.mark.parametrize("cell", ["umtess__mux4pass_1", "umtess__famirror_1"])
+def test_switch_mux_and_adder_models_read_in_yosys(cell, options):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    model = ROOT / "verilog" / f"{cell}.v"
+    done = subprocess.run(["yosys", "-q", "-p", f"read_verilog {options} {model}; hierarchy -top {cell}"],
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
 
