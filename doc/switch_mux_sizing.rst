@@ -55,37 +55,37 @@ least margin are given here, and every corner is in ``runs/mux4pass_sizing.md``.
      - Margin at 20 ns
      - A0 where the tree wins over the keeper
    * - fs_n40C_1v60
-     - 0.715 V
-     - 0.809 V
-     - 0.686 V
-     - 29 mV
-     - 123 mV
-     - 0.430 V
+     - 0.725 V
+     - 0.800 V
+     - 0.706 V
+     - 19 mV
+     - 94 mV
+     - 0.431 V
    * - fs_100C_1v60
-     - 0.802 V
-     - 0.942 V
-     - 0.700 V
-     - 102 mV
-     - 241 mV
-     - 0.425 V
+     - 0.789 V
+     - 0.941 V
+     - 0.722 V
+     - 67 mV
+     - 220 mV
+     - 0.427 V
    * - ss_n40C_1v60
-     - 0.734 V
+     - 0.736 V
      - 0.851 V
-     - 0.627 V
-     - 106 mV
-     - 224 mV
+     - 0.632 V
+     - 104 mV
+     - 219 mV
      - 0.485 V
    * - tt_n40C_1v60
-     - 0.782 V
+     - 0.773 V
      - 0.893 V
-     - 0.615 V
-     - 167 mV
-     - 278 mV
-     - 0.506 V
+     - 0.620 V
+     - 154 mV
+     - 273 mV
+     - 0.507 V
 
-At fs_n40C_1v60 INNER clears the switching point by only 29 mV after 2 ns and keeps
+At fs_n40C_1v60 INNER clears the switching point by only 19 mV after 2 ns and keeps
 creeping up in subthreshold, which is why the rise there takes several nanoseconds.
-At every corner the tree takes INNER back from the keeper while A0 is still 0.425 V
+At every corner the tree takes INNER back from the keeper while A0 is still 0.427 V
 or more above ground, so the keeper does not endanger the falling edge. The fs
 corners, not sf, are the worst for the keeper too, because the slow tree is what
 the fast keeper fights.
@@ -102,33 +102,35 @@ Chosen sizes
    * - pass devices (6)
      - 0.65 / 0.15
      - Narrow NMOS devices have a higher threshold. At fs_n40C_1v60 the rise is
-       11.7 ns with 0.42 um, 6.0 ns with 0.55 um and 4.35 ns with 0.65 um.
+       19.1 ns with 0.42 um, 9.2 ns with 0.55 um and 6.5 ns with 0.65 um.
    * - restorer NMOS
-     - 1.26 / 0.15
+     - 2 x 0.63 / 0.15
      - Pulls the switching point down towards the passed level; not varied in this
-       study.
+       study. The row holds at most 0.65 um, so it is two fingers, which have a
+       higher threshold than one 1.26 um device: the same study on a single
+       1.26 um device gave 4.35 ns at fs_n40C_1v60.
    * - restorer PMOS
      - 0.42 / 0.35
-     - The fastest cold rise of the lengths run (4.35 ns at fs_n40C_1v60, against
-       14.4 ns at 0.15 um, 4.80 ns at 0.25 um and 4.41 ns at 0.5 um). A longer
-       PMOS also slows every fall (0.595 ns at ss_n40C_1v60 with 0.5 um).
+     - As fast a cold rise as 0.5 um (6.47 against 6.48 ns at fs_n40C_1v60) with a
+       faster fall (0.459 against 0.595 ns at ss_n40C_1v60), and faster than
+       0.25 um (7.40 ns). With 0.15 um X does not rise at fs_n40C_1v60 at all.
    * - keeper PMOS
      - 0.42 / 0.5
      - 0.3 um is a few percent faster on both edges but holds a 1 against the tree
-       down to 0.333 V on A0 at fs_100C_1v60. 1.0 um slows the cold rise to 4.62 ns.
+       down to 0.337 V on A0 at fs_100C_1v60. 1.0 um slows the cold rise to 6.87 ns.
    * - output inverter
-     - 0.42 / 0.15 and 0.84 / 0.15
+     - 0.42 / 0.15 and 2 x 0.42 / 0.15
      - Drives the 5 fF load; not varied.
 
 The committed sizing switches at every corner of the operating range. On the
-schematic its worst rise is 4.35 ns at fs_n40C_1v60 and its worst fall 0.459 ns at
-ss_n40C_1v60, and with 2 fF on INNER the rise at fs_n40C_1v60 grows to 4.84 ns
+schematic its worst rise is 6.47 ns at fs_n40C_1v60 and its worst fall 0.459 ns at
+ss_n40C_1v60, and with 2 fF on INNER the rise at fs_n40C_1v60 grows to 7.22 ns
 (``runs/mux4pass_sizing.md``).
 
 The drawn cell is slower. On the extracted netlist the margin bench gives a worst
 rise of 9.63 ns at fs_n40C_1v60 and 4.75 ns at ss_n40C_1v60, and a worst fall of
 0.627 ns at ss_n40C_1v60, and every corner passes (``runs/mux4pass_margin.md``). The
-wiring and junctions of MID0, MID1 and INNER roughly double the cold rise of the
+wiring and junctions of MID0, MID1 and INNER add about half to the cold rise of the
 schematic, and the design review of the drawn cell found the same 9.66 ns.
 
 Limits of the study
@@ -138,7 +140,7 @@ Limits of the study
   junction capacitance on MID0, MID1 and INNER, and its margin run above is the
   figure to use.
 - Pass devices wider than 0.65 um and other restorer NMOS widths were not run.
-- Mismatch was not run here. At fs_n40C_1v60 the 29 mV margin after 2 ns is of the
+- Mismatch was not run here. At fs_n40C_1v60 the 19 mV margin after 2 ns is of the
   order of the threshold mismatch of the restorer's devices. The design review of
   the drawn cell ran 500 mismatch samples there: every sample switched, with a median
   rise of 9.4 ns and a worst of 39.2 ns (``doc/design_review.rst``, switch mux and
