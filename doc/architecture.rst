@@ -581,8 +581,8 @@ The switch mux margin bench also runs at fs, sf and ff at both ends of temperatu
 and supply, from its own command (``make margin``), and the latch benches are to
 follow there. The design review of the drawn switch mux found that it passes a 1 in
 9.7 ns at fs_n40C_1v60, twice its time at ss_n40C_1v60, so the Liberty does not bound
-it at that corner. Making fs_n40C_1v60 a characterised corner is open: every cell of a
-configuration is judged at every corner, and a first characterisation of the central
-cells there stopped on a negative pin charge of a select (the rising inner node
-couples back through the pass device), so the corner needs a change to the pin
-charge measurement and a design review of its own (``signoff/pending``).
+it at that corner. Making fs_n40C_1v60 a characterised corner is open. Its design
+review found that the switch mux then needs a 25 ns settling window and that its X
+rises in up to 1.95 ns there, beyond the 1.5 ns top of the transition index, so the
+change waits for a stronger output stage or a per-corner max_capacitance
+(``doc/design_review.rst``, ``signoff/pending``).

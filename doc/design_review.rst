@@ -3,7 +3,9 @@ Design review
 
 Two reviews of the plan found the faults below, the first before any design work and
 the second later, from the plan and the specification. A third reviewed the switch
-mux as sized and drawn, and the corner list, on the extracted cell. Each row is a fault with its
+mux as sized and drawn, and the corner list, on the extracted cell, and a fourth the
+proposal that followed from it, fs_n40C_1v60 as a corner of the central
+configuration. Each row is a fault with its
 failing case. The last column names the test or run that covers it, or the part whose
 arrival will cover it. Of the second review's cases, the mux stage's was simulated,
 two were worked by arithmetic, and the other three are entered as written because
@@ -186,11 +188,8 @@ drivers, and with local mismatch. Its decks are not kept in the repository.
        against 4.29 to 5.36 ns over 0.5 to 32 fF); select to X with latch drivers
        takes 9.73 ns at fs; two switch-mux hops take 20.0 ns at fs and 9.59 ns at ss.
      - serious
-     - fs_n40C_1v60 to become a characterised corner. Not done in this change: a
-       signoff configuration judges every cell at every corner, and a first
-       characterisation of the central cells at fs_n40C_1v60 stopped on a negative
-       pin charge of S1_N (the rising inner node couples back through the pass
-       device), so the corner needs the pin-charge window and its own review first.
+     - fs_n40C_1v60 to become a characterised corner. Not done: its own review
+       (below, adding fs_n40C_1v60) found that the change fails as it stands.
      - The margin bench reports the rise at fs_n40C_1v60 at every run
        (``runs/mux4pass_margin.md``); the corner stays open as
        ``plan:corner:fs_n40C_1v60`` in ``signoff/pending``.
@@ -247,3 +246,65 @@ mismatch at fs -40 C and 100 C, 1.95 V; select changes driven by latches, with Q
 Q_N skewed either way, gave no glitch and the right final level; and data inputs
 toggling under the select latches left Q at 1.34 V at worst (sf, 100 C, 1.60 V),
 from which it recovered.
+
+Adding fs_n40C_1v60
+-------------------
+
+The proposal added fs_n40C_1v60 to the central configuration, so that every central
+cell gets a Liberty there and every bench runs there. The review ran the
+characteriser, signoff and OpenSTA on copies of the project with the corner added.
+The change was not made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The characteriser stops at fs_n40C_1v60 on a negative pin charge of S1_N
+       (16 pin-charge runs of S1 or S1_N go negative). The switch mux's 12 ns
+       settling window closes while the restorer still switches: INNER is 1.00 V
+       with 17.9 uA from VPWR when the run ends at 12.15 ns, though X already passes
+       the 1% end-level check; 286 delay runs also end above 100 nA.
+     - serious
+     - A 25 ns window for the switch mux, with which the session finishes and the
+       liberty, logic and arcs checks pass at fs_n40C_1v60; a run whose supply
+       current at its end lies far above leakage is to be refused. At the three
+       characterised corners every run of the switch mux ends at 3 nA or less.
+     - ``plan:corner:fs_n40C_1v60``.
+   * - At fs_n40C_1v60 X rises in 1.54, 1.83 and 1.95 ns into 8, 16 and 32 fF, above
+       the 1.5 ns top of the transition index; OpenSTA reports a 1.829 ns slew
+       against the 1.5 ns limit with 16 fF on X. The unbuffered mux stage reaches
+       2.32 ns into 32 fF at ss_n40C_1v60 already.
+     - serious for the tile and macro
+     - A stronger restorer or output stage, a max_capacitance per corner, or a wider
+       transition index. Not done; the mux stage is ``dont_use``.
+     - ``plan:corner:fs_n40C_1v60``; for the mux stage, its ``dont_use``.
+   * - In the tile, W_IN loads one switch mux's X with three switch mux data pins and
+       the adder's A: 37.9 fF in OpenSTA at tt_025C_1v80 against the 32 fF
+       max_capacitance, before the LUT input and the wire.
+     - serious for the tile
+     - A buffer on the switch mux output or on W_IN, or a data-pin capacitance taken
+       without the keeper's fight charge. Not done; the tile is not drawn.
+     - Not covered yet: the tile (``plan:cell:umtess__tile``).
+   * - 40 mismatch samples at fs -40 C 1.60 V rise in 3.2 to 24.9 ns (9.65 ns
+       nominal), and at ss -40 C 1.60 V in 2.0 to 9.8 ns against 4.8 ns in the
+       ss_n40C_1v60 Liberty.
+     - serious
+     - As in the switch mux review's second case.
+     - ``plan:bench:switch_mux_mismatch``.
+   * - The latch's read-disturb excursion at sf -40 C 1.95 V is 616.2 mV against the
+       600 mV row, with no flip (stored 1 at 1.334 V, switching point 746 mV).
+     - minor
+     - The row is to be written as a margin to the measured switching point, with
+       the skewed corners added to the latch benches.
+     - ``plan:corner:skewed``.
+
+What held at fs_n40C_1v60: the latch benches (retention 23.9 mV, read disturb 310 mV,
+writes, loaded setup and constraints), the mux_driven row, and the characterisation
+of the latch, the mux stage and the adder, all inside their ss_n40C_1v60 values; of
+50 corners swept over process, five temperatures and both supply ends, fs_n40C_1v60
+is the slowest for the switch mux. Characterising four corners took 1117 s on two
+workers of a shared machine, close to the budget's 20 minutes.
