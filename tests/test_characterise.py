@@ -246,6 +246,48 @@ def test_load_energy_counts_only_outputs_that_rise():
     assert core.load_energy(logic, run, VDD) == 0
 
 
+# SETTLING
+
+def settled_wave(run, logic, end_current=0.0, pin="VPWR"):
+    """A wave of a mux run: A0 rises, X follows, and `pin` still carries end_current."""
+    time = np.linspace(0, run.stop, 201)
+    ramp = np.clip((time - core.START) / core.ramp_time(0.06), 0, 1) * VDD
+    wave = {"time": time, "v(x)": np.clip((time - core.START - 1e-10) / 1e-10, 0, 1) * VDD}
+    for name in logic.inputs:
+        wave[f"v({core.decks.node(name)})"] = ramp if name == "A0" else \
+            np.full_like(time, run.info["event"].state()[name] * VDD)
+    for name in (*logic.inputs, "VGND", "VNB", "VPB", "VPWR"):
+        wave[f"i({core.decks.source(name)})"] = np.zeros_like(time)
+    wave[f"i({core.decks.source(pin)})"][-1] = end_current
+    return wave
+
+
+def mux_run():
+    logic = core.logic_of(MUX)
+    runs, _ = core.plan(logic, VDD)
+    run = next(r for r in runs if r.info["kind"] == "t" and r.info["event"].pin == "A0"
+               and r.info["event"].pin_edge == "rise" and r.info["i"] == 2 and r.info["j"] == 0)
+    return logic, core.views(run)[0]
+
+
+@pytest.mark.parametrize("pin", ["VPWR", "VGND", "A1"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_current_at_the_end_just_above_the_limit_fails(pin, sign):
+    logic, run = mux_run()
+    levels = core.decks.supply_levels(["VGND", "VNB", "VPB", "VPWR"], VDD)
+    wave = settled_wave(run, logic, sign * 1.01 * core.END_CURRENT, pin)
+    with pytest.raises(measure.MeasureError, match=f"{pin} still carries"):
+        core.figures(run, wave, logic, VDD, levels)
+
+
+def test_a_current_at_the_end_just_below_the_limit_passes():
+    logic, run = mux_run()
+    levels = core.decks.supply_levels(["VGND", "VNB", "VPB", "VPWR"], VDD)
+    wave = settled_wave(run, logic, 0.99 * core.END_CURRENT)
+    found = core.figures(run, wave, logic, VDD, levels)
+    assert found["delay"] > 0
+
+
 def test_functions_and_legal_pairs():
     assert evaluate("!A ^ B", {"A": 0, "B": 1}) is False
     assert evaluate("(A0&!S) | (A1&S)", {"A0": 1, "A1": 0, "S": 0}) is True

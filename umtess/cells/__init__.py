@@ -34,7 +34,7 @@ CELLS = {
                         outputs=mux4pass.OUTPUTS, legal=mux4pass.LEGAL,
                         settle_ns=mux4pass.SETTLE_NS, opposite_sides=True),
     famirror.NAME: Cell(famirror.NAME, famirror.draw, famirror.PORTS, inputs=famirror.INPUTS,
-                        outputs=famirror.OUTPUTS),
+                        outputs=famirror.OUTPUTS, settle_ns=famirror.SETTLE_NS),
 }
 
 DRAWERS = {name: cell.draw for name, cell in CELLS.items()}

@@ -8,6 +8,7 @@ NAME = "umtess__famirror_1"
 PORTS = ("A", "B", "CIN", "COUT", "SUM", "VGND", "VNB", "VPB", "VPWR")
 INPUTS = ("A", "B", "CIN")
 OUTPUTS = {"SUM": "A^B^CIN", "COUT": "(A&B)|(A&CIN)|(B&CIN)"}
+SETTLE_NS = 3.0     # at ss_n40C_1v60 the inner nodes still draw 2.5 uA 1 ns after an unloaded edge
 NMOS_WIDTH = 0.42       # runs/famirror_sizing.md, candidate pmos_055
 PMOS_WIDTH = 0.55
 

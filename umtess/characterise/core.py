@@ -26,6 +26,7 @@ SETTLE_OHMS = 180e3             # six time constants of 30 kohm, above the TG's 
 STEP_SHARE = 0.025              # largest step, as a share of the edge or the settling time
 CAPACITANCE_TRANSITION = 0.06   # ns, the edge used for pin capacitance
 LEAKAGE_GMIN = 1e-15            # S; the default 1e-12 adds more current than the cell leaks
+END_CURRENT = 100e-9            # A, the most any supply or input may still carry when a run ends
 
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "energy_7x7"
@@ -250,6 +251,18 @@ def figures(run, wave, logic, vdd, levels):
             if abs(level - expected) > 0.01 * vdd:
                 raise measure.MeasureError(f"{output} is {level:.4g} V at the {when} of the "
                                            f"run, not {expected:.4g} V")
+
+    # SETTLED
+    # Energy and charge take the current at the end as leakage, so a cell whose inner
+    # nodes still move when the run stops would lose the rest of its edge. Floating
+    # nodes of series stacks leak back for nanoseconds; END_CURRENT over the 3 ns after
+    # an edge moves the energy by about 0.5 fJ.
+    for pin in (*levels, *logic.inputs):
+        current = wave[f"i({decks.source(pin)})"][-1]
+        if not abs(current) <= END_CURRENT:
+            raise measure.MeasureError(f"{pin} still carries {current:.3g} A when the run ends, "
+                                       f"above {END_CURRENT:.3g} A; the cell needs a longer "
+                                       "settling time")
 
     # SUPPLY ENERGY, LESS LEAKAGE
     energy = 0.0
