@@ -282,7 +282,11 @@ The adder fits the 2.38 um template, so the template keeps its height. It is 19 
 throughout, chosen by a schematic study in the survey's fixture
 (``runs/famirror_sizing.md``). A, B and CIN run on met1 as pins, because one row of
 poly pads and one li1 lane fit between the diffusions and the three inputs
-interleave along the row.
+interleave along the row. Its characterisation runs settle for 3 ns after each edge, because
+at ss_n40C_1v60 the inner nodes of its stacks still drew 2.5 uA 1 ns after an
+unloaded edge. The characteriser refuses any run of a combinational cell that ends
+with more than 100 nA on a supply or an input, since energy and pin charge take the
+current at the end as leakage.
 
 LUT4
 ----
