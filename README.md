@@ -112,22 +112,23 @@ drawn.
 
 CI must end within 60 minutes on a 2-core machine. That splits into build and
 characterisation 20 minutes, routed blocks 10, sign-off 20, tests 5 and a margin
-of 5. Measured on 2026-12-20 on this 8-core machine, each from a fresh clone, and
-with the same runs held to two cores by `taskset -c 0,1`:
+of 5. Measured on 2026-12-20 on this 8-core machine, each from a fresh clone with an
+empty HOME, and with the same run held to two cores by `taskset -c 0,1`:
 
 | command | all 8 cores | 2 cores |
 |---|---|---|
-| `make` | 168 s | 189 s |
-| `.ci/run` (tool checks, then `make check`: build, test venv, tests, sign-off) | 261 s | 331 s |
+| `.ci/run` (tool checks, then `make check`) | 669 s | 1300 s |
+| characterisation, within `make` | 375 s | 915 s |
+| tests | 102 s | 110 s |
 
-Characterisation is most of `make`: 141 to 163 s on all cores and 174 to 183 s on two.
-It runs one ngspice session per cell and corner, each of which loads the models once
-and then loops over the table points. The latch's session at a corner takes about
-140 s on its own, most of it the bisections of setup, hold and pulse width (13 steps
-each, at two loads), so more cores do not shorten it. The
-tests took 63 s on all cores and 65 s on two; the slowest are the loaded-setup bench
-on its test Liberty (27 s), the setup cross-check against a hand sweep (14 s) and the
-OpenROAD pin-access runs. A whole sign-off run took about 70 s on two cores, most of
-it the latch benches. Making the test venv downloads pytest, which varied by several
-seconds between runs. `make pin-access` takes about 8 s and is not part of
-`make check`. There is no routed block yet.
+Characterisation is most of the run. It runs one ngspice session per cell and corner,
+each of which loads the models once and then loops over the table points, so four
+cells at three corners make twelve sessions. The switch mux, with 2008 transients a
+corner, and the latch, whose setup, hold and pulse width are bisected in 13 steps at
+two loads, take the longest, so more cores than sessions do not shorten it. The
+slowest tests are the OpenROAD pin-access runs of the four row cells, the
+loaded-setup bench on its test Liberty and the setup cross-check against a hand sweep.
+The rest, about 4.5 minutes on two cores, is drawing, extraction, the test venv,
+`make margin` (20 corners) and the whole sign-off run. Making the test venv downloads pytest, which varied by several
+seconds between runs. `make pin-access` takes about 35 s on its own. There is no
+routed block yet.
