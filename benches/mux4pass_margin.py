@@ -1,13 +1,15 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from umtess.characterise import ngspice     # noqa: E402
+
 CELL = "umtess__mux4pass_1"
 DECK = ROOT / "benches" / "mux4pass_margin.sp"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
@@ -26,9 +28,6 @@ LEVEL_LIMIT_PCT = 10
 # Same start-up as signoff's own runs of a deck.
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
-TROUBLE = re.compile(r"error|timestep too small|aborted|singular matrix|could not find|"
-                     r"cannot open|can't open|not found|no such|unknown|fatal|failed", re.I)
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TIMEOUT = 900           # s for one run
 
 
@@ -63,39 +62,10 @@ def with_header(deck_text, lines):
 
 def simulate(deck_text, folder, name="deck"):
     """Run a deck in its own folder; return ngspice's output, or raise on any sign of trouble."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck_text)
-    log = folder / f"{name}.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise MarginError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MarginError(f"{folder / name}.sp ran longer than {TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise MarginError(f"ngspice exited with {result.returncode}; see {log}")
-
-    said = trouble(output)
-    if said:
-        raise MarginError(f"ngspice says '{said}'; see {log}")
-    return output
-
-
-def trouble(output):
-    """The first line of ngspice's output that reports a problem, or None.
-
-    Figure lines are judged by parse(), so a figure named 'errors' is no problem.
-    """
-    for line in output.splitlines():
-        if TROUBLE.search(line) and not FIGURE_LINE.match(line):
-            return line.strip()
-    return None
+        return ngspice.run(deck_text, folder, name, TIMEOUT, SPICEINIT, quits=False)
+    except ngspice.SimulationError as error:
+        raise MarginError(str(error)) from None
 
 
 def parse(output, names=FIGURES):
@@ -108,7 +78,7 @@ def parse(output, names=FIGURES):
         stripped = line.strip()
         if not stripped or "=" not in stripped:
             continue
-        match = FIGURE_LINE.match(stripped)
+        match = ngspice.FIGURE.match(stripped)
         name = stripped.split("=")[0].strip()
         if name not in values:
             continue

@@ -267,8 +267,9 @@ to the output's, so the devices that are off leak against the moving node. That 
 24 of the 128 switching edges that the legal states give, and signoff's arcs check, which
 simulates the slowest side state, passes at all three corners. A passed 1 takes up to
 about 6 ns to reach X at ss_n40C_1v60, so each of its runs settles for 12 ns. The data
-inputs present about 10 fF, most of it the inner node and the keeper's current while
-the restorer turns.
+inputs take about 10 fF of charge on a falling edge, which also carries the keeper's
+current while the restorer turns, and about 5 fF on a rising one (0.010 and 0.005 pF
+for A0 at tt_025C_1v80); Liberty's ``capacitance`` is the larger.
 
 Full adder
 ~~~~~~~~~~

@@ -1,15 +1,16 @@
 Design review
 =============
 
-Two reviews of the plan found the faults below, the first before any design work and
-the second later, from the plan and the specification. A third reviewed the switch
-mux as sized and drawn, and the corner list, on the extracted cell, and a fourth the
-proposal that followed from it, fs_n40C_1v60 as a corner of the central
-configuration. Each row is a fault with its
-failing case. The last column names the test or run that covers it, or the part whose
-arrival will cover it. Of the second review's cases, the mux stage's was simulated,
-two were worked by arithmetic, and the other three are entered as written because
-their parts are not built yet.
+Four reviews found the faults below. The first two reviewed the plan, the first
+before any design work and the second later, from the plan and the specification.
+The third reviewed the switch mux as sized and drawn, and the corner list, on the
+extracted cell. The fourth reviewed the proposal that followed from it,
+fs_n40C_1v60 as a corner of the central configuration, which was not adopted. Each
+row is a fault with its failing case. The last column names the test or run that
+covers it, or the part whose arrival will cover it. Of the second review's cases, the
+mux stage's was simulated, two were worked by arithmetic, and the other three were
+entered as written because their parts were not built then; the switch mux case has
+since been confirmed on the drawn cell by the third review.
 
 First review
 ------------
@@ -130,7 +131,11 @@ Second review
        ``runs/latch_setup_load.md``), and the loaded-setup bench
        ``latch_loaded_setup`` (row ``latch_loaded_setup_errors``) writes at every
        setup point of the committed Liberty with Q and Q_N at max_capacitance and
-       unloaded (``tests/test_loaded_setup.py``).
+       unloaded (``tests/test_loaded_setup.py``). signoff's arcs check simulates
+       setup and pulse width at 0.5 fF only, so the configuration declares both as
+       our own definition, and the ``latch_constraints`` rows check every setup and
+       pulse width point at both loads: stored at the table value, not stored at 0.7
+       of it (``tests/test_latch_constraints.py``).
    * - Four switch muxes on a cold fs part take about 38 ns where the macro's slow
        corner times them at about 5.6 ns.
      - serious

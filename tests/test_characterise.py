@@ -101,6 +101,26 @@ def test_ngspice_error_stops(tmp_path):
         ngspice.run((HERE / "broken.sp").read_text(), tmp_path)
 
 
+PRINTS = "prints\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho errors = 0\n{}.endc\n.end\n"
+
+
+def test_a_deck_that_quits_must_say_so_at_the_end(tmp_path):
+    assert "errors = 0" in ngspice.run(PRINTS.format("quit\n"), tmp_path / "quits")
+    with pytest.raises(ngspice.SimulationError, match="did not finish"):
+        ngspice.run(PRINTS.format(""), tmp_path / "open")
+    assert "errors = 0" in ngspice.run(PRINTS.format(""), tmp_path / "bench", quits=False)
+
+
+@pytest.mark.parametrize("line, said", [
+    ("errors = 0", None),
+    ("loose_errors = 1.5e-3", None),
+    ("Error: measure x_up : failed!", "Error: measure x_up : failed!"),
+    ("errors = 0 of 12", "errors = 0 of 12"),
+])
+def test_trouble_passes_printed_figures_only(line, said):
+    assert ngspice.trouble(f"ngspice-45\n{line}\nngspice-45 done\n") == said
+
+
 # LOGIC
 
 def test_mux_arcs_and_senses():

@@ -52,9 +52,14 @@ def test_a_garbled_figure_fails(line):
 
 
 def test_figure_named_errors_is_no_trouble_but_an_ngspice_error_is():
-    assert bench.trouble(OUTPUT) is None
-    said = bench.trouble(OUTPUT + "Error: measure  x_up  :  failed!\n")
+    assert bench.ngspice.trouble(OUTPUT) is None
+    said = bench.ngspice.trouble(OUTPUT + "Error: measure  x_up  :  failed!\n")
     assert said.startswith("Error: measure")
+
+
+def test_an_ngspice_error_stops_a_corner(tmp_path):
+    with pytest.raises(bench.MarginError, match="ngspice"):
+        bench.simulate("broken\nx1 a b nosuchcell\n.end\n", tmp_path, "broken")
 
 
 # JUDGING

@@ -11,6 +11,15 @@ from umtess import liberty
 CASE = CASES / "sta"
 
 
+def sta(case):
+    """OpenSTA run on one tcl case from the project root; it must exit cleanly."""
+    assert shutil.which("sta"), "sta is not on PATH"
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / f"{case}.tcl")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done
+
+
 def stage_delay(report, select="S_N", cell="umtess__mux2tg_1"):
     """Delay of u_mux on the one path that report_checks printed through its select."""
     if f"u_mux/{select} ({cell})" not in report:
@@ -24,21 +33,22 @@ def stage_delay(report, select="S_N", cell="umtess__mux2tg_1"):
     return delay
 
 
+def grid_entry(path, cell, related, slew, load):
+    """The worse edge's delay entry of an X arc at one grid point."""
+    [arc] = [timing for timing in liberty.read(path).cell(cell).pin("X").timing
+             if timing.related_pin == related]
+    tables = [arc.tables[kind] for kind in ("cell_rise", "cell_fall")]
+    return max(table.values[table.index_1.index(slew)][table.index_2.index(load)] for table in tables)
+
+
 def test_path_through_the_inverse_select_is_timed():
-    assert shutil.which("sta"), "sta is not on PATH"
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "mux_select.tcl")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
+    done = sta("mux_select")
     assert "Startpoint: s_n (input port clocked by clk)" in done.stdout, done.stdout
     assert "Endpoint: x (output port clocked by clk)" in done.stdout, done.stdout
 
     # The SDC's input transition (0.06 ns) and load (0.004 pF) are grid points of the
     # tables, so the stage delay is the S_N arc's worse edge there, read from the file.
-    cell = liberty.read(ROOT / "liberty" / "central_tt_025C_1v80.lib").cell("umtess__mux2tg_1")
-    arc = [t for t in cell.pin("X").timing if t.related_pin == "S_N"]
-    assert len(arc) == 1
-    row, column = arc[0].tables["cell_rise"].index_1.index(0.06), arc[0].tables["cell_rise"].index_2.index(0.004)
-    table = max(arc[0].tables[kind].values[row][column] for kind in ("cell_rise", "cell_fall"))
+    table = grid_entry(ROOT / "liberty" / "central_tt_025C_1v80.lib", "umtess__mux2tg_1", "S_N", 0.06, 0.004)
     assert stage_delay(done.stdout) == pytest.approx(table, abs=6e-5)
 
 
@@ -54,19 +64,8 @@ def test_report_without_a_timed_path_fails(report):
 
 # SWITCH MUX SELECT
 
-def grid_entry(path, cell, related, slew, load):
-    """The worse edge's delay entry of an X arc at one grid point."""
-    [arc] = [timing for timing in liberty.read(path).cell(cell).pin("X").timing
-             if timing.related_pin == related]
-    tables = [arc.tables[kind] for kind in ("cell_rise", "cell_fall")]
-    return max(table.values[table.index_1.index(slew)][table.index_2.index(load)] for table in tables)
-
-
 def test_path_through_the_switch_mux_upper_select_is_timed():
-    assert shutil.which("sta"), "sta is not on PATH"
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "switch_select.tcl")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
+    done = sta("switch_select")
     assert "Startpoint: s1 (input port clocked by clk)" in done.stdout, done.stdout
     assert "Endpoint: x (output port clocked by clk)" in done.stdout, done.stdout
 
@@ -125,10 +124,7 @@ def along_load(table, slew, load):
 
 
 def test_ripple_carry_through_both_adders_is_timed():
-    assert shutil.which("sta"), "sta is not on PATH"
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "ripple.tcl")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
+    done = sta("ripple")
     assert "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr
     found = chain_stages(done.stdout)
     assert [edge for edge, *_ in found] == ["rise", "fall"], done.stdout
@@ -222,10 +218,7 @@ def constraint(path, cell, timing_type, kind, related, constrained):
 
 
 def test_latch_setup_and_hold_at_d_are_the_table_entries():
-    assert shutil.which("sta"), "sta is not on PATH"
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "latch_setup.tcl")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
+    done = sta("latch_setup")
     assert "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr
 
     # The SDC gives GATE a 0.14 ns and D a 0.01 ns edge, both grid points and

@@ -11,17 +11,29 @@ SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 TROUBLE = re.compile(r"error|timestep too small|aborted|singular matrix|could not find|"
                      r"cannot open|can't open|not found|no such|unknown|fatal|failed",
                      re.I)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")   # a printed "name = value"
 
 
 class SimulationError(Exception):
     pass
 
 
-def run(deck_text, folder, name="deck", timeout=1800):
-    """Run a deck in `folder`; return ngspice's output, or raise on any sign of trouble."""
+def trouble(output):
+    """The first line of ngspice's output that reports a problem, or None. A printed
+    figure is no problem, so a figure named 'errors' passes."""
+    for line in output.splitlines():
+        if TROUBLE.search(line) and not FIGURE.match(line):
+            return line.strip()
+    return None
+
+
+def run(deck_text, folder, name="deck", timeout=1800, spiceinit=SPICEINIT, quits=True):
+    """Run a deck in `folder`; return ngspice's output, or raise on any sign of trouble.
+    A deck that quits must leave ngspice's closing line; one that does not, as signoff's
+    bench decks, is judged by the figures it prints."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
@@ -37,10 +49,10 @@ def run(deck_text, folder, name="deck", timeout=1800):
     log.write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited with {result.returncode}; see {log}")
-    for line in output.splitlines():
-        if TROUBLE.search(line):
-            raise SimulationError(f"{deck}: ngspice says '{line.strip()}'; see {log}")
-    if "ngspice-" not in output or " done" not in output:
+    said = trouble(output)
+    if said:
+        raise SimulationError(f"{deck}: ngspice says '{said}'; see {log}")
+    if quits and ("ngspice-" not in output or " done" not in output):
         raise SimulationError(f"{deck}: ngspice did not finish; see {log}")
     return output
 

@@ -99,8 +99,9 @@ The switch mux is slowest when it passes a 1 cold: its Liberty gives up to 5.1 n
 from a data input and 6.3 ns from a select at ss_n40C_1v60. At fs_n40C_1v60, which
 the Liberty does not cover, the margin bench measures 9.6 ns with 5 fF on X
 (`runs/mux4pass_margin.md`), and `signoff/pending` keeps that corner open. Its data
-inputs present about 10 fF each, most of it the inner node and the keeper's current
-while the restorer turns.
+inputs present about 10 fF each on a falling edge, which also carries the keeper's
+current while the restorer turns, and about 5 fF on a rising one; Liberty's
+`capacitance` is the larger.
 
 Our site `umtess_7t` is 2.38 um high and the kit's `unithd` is 2.72 um, so our cells
 cannot share rows with sky130_fd_sc_hd cells. OpenROAD refuses a floorplan with both
