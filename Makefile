@@ -62,12 +62,17 @@ pin-access: lef
 	FLOW_HOME=$(FLOW_HOME) $(PYTHON) flow/pin_access/check.py build/lef build/pin_access
 
 # SWITCH MUX MARGIN
-# The margin deck at all 20 corners of the operating range on the extracted netlist;
-# the configuration holds no fs or sf corner, so this is the gate for them.
+# The margin deck at all 20 corners of the operating range on the extracted netlist,
+# with the rise and fall limits of benches/mux4pass_margin_limits.toml; the
+# configuration holds no fs or sf corner, so this is the gate for them.
+# MARGIN_NETLIST=FILE runs another netlist of the cell instead, such as a variant of
+# the sizing study (python3 benches/mux4pass_sizing.py --write VARIANT FILE).
 MARGIN_JOBS ?= 2
+MARGIN_NETLIST ?=
 
 margin: $(EXTRACTED)
-	$(PYTHON) benches/mux4pass_margin.py --jobs $(MARGIN_JOBS) --report build/mux4pass_margin.md
+	$(PYTHON) benches/mux4pass_margin.py --jobs $(MARGIN_JOBS) --report build/mux4pass_margin.md \
+	  $(if $(MARGIN_NETLIST),--netlist $(MARGIN_NETLIST))
 
 # TESTS AND SIGN-OFF
 $(VENV)/bin/pytest:

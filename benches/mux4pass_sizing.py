@@ -313,7 +313,7 @@ def report(cell, delays, levels, command):
 def _fails(figures):
     if any(figures[name] is None for name in margin.FIGURES):
         return True
-    return bool(margin.judge(figures))
+    return bool(margin.judge_levels(figures))
 
 
 def main(argv=None):
@@ -322,7 +322,27 @@ def main(argv=None):
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--write", nargs=2, metavar=("VARIANT", "FILE"),
+                        help="only write the schematic of one variant, by its label, to FILE")
     arguments = parser.parse_args(argv)
+
+    if arguments.write:
+        label, path = arguments.write
+        if label not in dict(VARIANTS):
+            print(f"mux4pass_sizing: no variant '{label}'; the variants are "
+                  + ", ".join(f"'{name}'" for name, _ in VARIANTS), file=sys.stderr)
+            return 1
+        try:
+            text = netlist(read_cell(arguments.schematic), dict(VARIANTS)[label])
+        except (SizingError, OSError) as error:
+            print(f"mux4pass_sizing: {error}", file=sys.stderr)
+            return 1
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(f"* The schematic of {margin.CELL}, variant '{label}' of the "
+                              "sizing study; written by benches/mux4pass_sizing.py --write\n"
+                              + text)
+        print(f"mux4pass_sizing: wrote {path}")
+        return 0
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:

@@ -584,7 +584,10 @@ The operating range is -40 C to 100 C at 1.60 V to 1.95 V.
 
 The switch mux margin bench also runs at fs, sf and ff at both ends of temperature
 and supply, from its own command (``make margin``), and the latch benches are to
-follow there. The design review of the drawn switch mux found that it passes a 1 in
+follow there. It holds the rise and fall at each of its 20 corners to a limit with
+its reason (``benches/mux4pass_margin_limits.toml``): at the configuration's corners
+the Liberty's own delay at the deck's edge and load plus the 5% that the arcs check
+allows, elsewhere the committed cell's extracted delay plus 25%. The design review of the drawn switch mux found that it passes a 1 in
 9.7 ns at fs_n40C_1v60, twice its time at ss_n40C_1v60, so the Liberty does not bound
 it at that corner. Making fs_n40C_1v60 a characterised corner is open. Its design
 review found that the switch mux then needs a 25 ns settling window and that its X

@@ -43,9 +43,10 @@ First review
      - A retention bench holds each value 50 us at every corner with the data line
        at the other level; the fault ``latch_feedback_open`` must fail it.
      - The retention bench ``latch_retention`` (rows ``latch_retention_flips`` and
-       ``latch_retention_excursion``) at both corners on the extracted latch, and the
-       fault ``latch_feedback_open``, which the faults check finds caught by
-       ``latch_retention_flips`` at ss_100C_1v60 (``runs/latch_benches.md``).
+       ``latch_retention_excursion``) at the three corners of the configuration on the
+       extracted latch (``runs/latch_signoff.md``), and the fault
+       ``latch_feedback_open``, which the faults check finds caught by
+       ``latch_retention_flips`` (``runs/latch_benches.md``).
    * - A 1 through two series NMOS into the restorer is slowest at cold slow NMOS
        (6.4 ns at ss_n40C_1v60 against 1.4 ns at ss_100C_1v60), and at fs, 1.60 V,
        -40 C a first sizing read a 1 as 0.
@@ -53,7 +54,10 @@ First review
      - Operating range -40 C to 100 C; ss_n40C_1v60 is characterised; the restorer
        is sized at the skewed and cold corners; a transmission-gate variant is
        drawn for comparison.
-     - Not covered yet: the switch mux margin bench and the mux comparison study.
+     - The switch mux margin gate at all 20 corners, with a rise and a fall limit at
+       each (``make margin``, ``benches/mux4pass_margin_limits.toml``,
+       ``runs/mux4pass_margin.md``), and the ss_n40C_1v60 Liberty. Not covered yet:
+       the mux comparison study (``plan:bench:mux_comparison``).
    * - Without a legal pair signoff drives S0 and S0_N alike.
      - minor
      - ``legal = "(S0 ^ S0_N) & (S1 ^ S1_N)"`` for the switch mux; the mux stage
@@ -104,8 +108,9 @@ First review
      - minor
      - The isolation claim is dropped and a read-disturb bench runs at every corner.
      - The read-disturb bench ``latch_read_disturb`` (rows ``latch_read_disturb_flips``
-       and ``latch_read_disturb_excursion``) at both corners on the extracted latch
-       (``runs/latch_benches.md``). The skewed corners ran on the schematic only.
+       and ``latch_read_disturb_excursion``) at the three corners of the configuration
+       on the extracted latch (``runs/latch_signoff.md``). The skewed corners ran on
+       the schematic only (``runs/latch_benches.md``).
 
 Second review
 -------------
@@ -216,8 +221,10 @@ drivers, and with local mismatch. Its decks are not kept in the repository.
      - No sizing within nfet_01v8 and pfet_01v8 recovers it. The operating range
        stops at 1.60 V at the cell pins, which the datasheet must state; the
        transmission-gate mux is the cold option.
-     - The margin bench at fs_n40C_1v60 (``runs/mux4pass_margin.md``) and the sizing
-       note (``doc/switch_mux_sizing.rst``).
+     - The margin gate at fs_n40C_1v60, whose stated rise limit of 12.04 ns is the
+       committed 9.63 ns plus 25% (``benches/mux4pass_margin_limits.toml``,
+       ``runs/mux4pass_margin.md``), and the sizing note
+       (``doc/switch_mux_sizing.rst``).
    * - X rises with a 1.96 ns slew into 32 fF at fs_n40C_1v60, beyond the 1.5 ns top
        of the transition index; 0.62 ns at ss_n40C_1v60.
      - minor now

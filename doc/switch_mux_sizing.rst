@@ -129,7 +129,10 @@ ss_n40C_1v60, and with 2 fF on INNER the rise at fs_n40C_1v60 grows to 7.22 ns
 
 The drawn cell is slower. On the extracted netlist the margin bench gives a worst
 rise of 9.63 ns at fs_n40C_1v60 and 4.75 ns at ss_n40C_1v60, and a worst fall of
-0.627 ns at ss_n40C_1v60, and every corner passes (``runs/mux4pass_margin.md``). The
+0.627 ns at ss_n40C_1v60, and every corner passes, within the delay limits of
+``benches/mux4pass_margin_limits.toml`` too (``runs/mux4pass_margin.md``). The
+variant with 0.42 um pass devices fails those limits at ss_n40C_1v60, ss_100C_1v60,
+fs_n40C_1v60 and fs_100C_1v60 even on its schematic (``runs/mux4pass_margin_pass042.md``). The
 wiring and junctions of MID0, MID1 and INNER add about half to the cold rise of the
 schematic, and the design review of the drawn cell found the same 9.66 ns.
 

@@ -67,8 +67,9 @@ def test_missing_model_is_refused(tmp_path):
 
 
 # LATCH SPECIFY BLOCK
-# The reader keeps no constraint table yet, so the latch is built here as the
-# reader will return it.
+# The latch is built here in memory with round numbers, so that every expected
+# specify line can be read off its tables. The reader keeps constraint tables,
+# and test_latch_model_written_from_a_liberty_file reads a latch from a file.
 
 SLEWS = (0.01, 0.5, 1.5)
 
@@ -172,10 +173,7 @@ def test_latch_block_added_to_the_model():
     assert text.endswith(LATCH_BLOCK + "\nendmodule\n`default_nettype wire\n")
 
 
-def test_latch_model_written_from_a_liberty_file(tmp_path, monkeypatch):
-    # Stands in for the reader keeping constraint tables under these names.
-    monkeypatch.setattr(liberty, "TABLE_KINDS",
-                        liberty.TABLE_KINDS + ("rise_constraint", "fall_constraint"))
+def test_latch_model_written_from_a_liberty_file(tmp_path):
     write(tmp_path, ["umtess__cfglatch_1"], typical=CASES / "sta" / "cfglatch.lib",
           sources=ROOT / "verilog")
     text = (tmp_path / "umtess__cfglatch_1.v").read_text()

@@ -30,7 +30,7 @@ that holds the sky130A kit, which comes with the machine image (there, /opt/pdk)
 |---|---|
 | `make` | draws every cell (`build/gds`), writes LEF (`build/lef`), extracts the cells with `signoff extract`, characterises them at the three corners (`build/liberty`), writes the Verilog with its specify block (`build/verilog`) and the area report (`runs/area_central.md`) |
 | `make check` | builds as `make` does, makes the test venv in `build/venv` with pytest, runs the tests, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
-| `make margin` | runs the switch mux margin deck at all 20 corners of the operating range (tt, ss, ff, fs, sf; -40 C, 100 C; 1.60 V, 1.95 V) on the extracted netlist and fails if X misses its rail at any; part of `make check`, with the table in `build/mux4pass_margin.md` (the committed run is `runs/mux4pass_margin.md`) |
+| `make margin` | runs the switch mux margin deck at all 20 corners of the operating range (tt, ss, ff, fs, sf; -40 C, 100 C; 1.60 V, 1.95 V) on the extracted netlist and fails if X misses its rail at any, or if its rise or fall is above that corner's limit in `benches/mux4pass_margin_limits.toml`; part of `make check`, with the table in `build/mux4pass_margin.md` (the committed run is `runs/mux4pass_margin.md`). `MARGIN_NETLIST=FILE` runs another netlist of the cell |
 | `make pin-access` | writes the LEF and routes four of each row cell (mux stage, latch, switch mux, mirror adder), one in each orientation, with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
 
 `make views` copies freshly built LEF, Liberty and Verilog over the committed ones
@@ -67,14 +67,20 @@ constraints) are rows of `signoff/central.toml`, and the planted fault `latch_fe
 (`tests/faults/`) must make the retention row fail, which the faults check confirms.
 The switch mux margin bench is a row of the configuration at its three corners, each
 at -40 C and 100 C and at 1.60 V and 1.95 V; `make margin` runs the same deck at the
-skewed and fast corners, which the configuration does not hold.
+skewed and fast corners, which the configuration does not hold. Both hold the rise and
+fall to the limits of `benches/mux4pass_margin_limits.toml`: at ss_n40C_1v60 and
+ss_100C_1v60 the configuration's own Liberty at the deck's edge and load plus the 5%
+that signoff's arcs check allows, and at the other corners the committed cell's delay
+plus 25%. The sizing study's variant with 0.42 um pass devices fails four corners
+(`runs/mux4pass_margin_pass042.md`).
 
 Four scripts in `benches/` are studies of our own, not sign-off: `latch_setup_load.py`
 (setup against the load on Q, `runs/latch_setup_load.md`), `latch_setup_guard.py`
 (the setup bounds under other ngspice options, `runs/latch_setup_guard.md`),
 `mux4pass_sizing.py` (the switch mux sizing, `runs/mux4pass_sizing.md`) and
 `famirror_sizing.py` (the adder sizing, `runs/famirror_sizing.md`). Each runs after
-`make`, from the project's root.
+`make`, from the project's root. `spec_report.py` writes one cell's sign-off rows at
+every corner from the `values.csv` of a `signoff run` (`runs/latch_signoff.md`).
 
 ## Cells
 
@@ -95,8 +101,10 @@ The switch mux is 0.729 of `sky130_fd_sc_hd__mux4_2` (22.52 um2). The mirror add
 1.039 of `sky130_fd_sc_hd__fa_1` (20.02 um2): 19 sites at our 2.38 um height against
 the kit's 16 at 2.72 um (`runs/area_central.md`).
 
-The switch mux is slowest when it passes a 1 cold: its Liberty gives up to 5.1 ns
-from a data input and 6.3 ns from a select at ss_n40C_1v60. At fs_n40C_1v60, which
+The switch mux is slowest when it passes a 1 cold. At ss_n40C_1v60 its Liberty
+(`liberty/central_ss_n40C_1v60.lib`) gives up to 5.359 ns from a data input (A0 to
+X rising, 0.01 ns input transition, 32 fF) and 6.264 ns from a select (S0 or S0_N
+to X rising, 1.5 ns input transition, 32 fF). At fs_n40C_1v60, which
 the Liberty does not cover, the margin bench measures 9.6 ns with 5 fF on X
 (`runs/mux4pass_margin.md`), and `signoff/pending` keeps that corner open. Its data
 inputs present about 10 fF each on a falling edge, which also carries the keeper's

@@ -2,7 +2,9 @@
 
 # Switch mux margin
 
-The margin bench (`benches/mux4pass_margin.sp`) ran on the extracted netlist `build/extracted/umtess__mux4pass_1.spice` at 20 corners, with 5 fF on X. A corner passes when every one of the 12 judged phases has X within 10% of its rail and every rising and falling delay was timed. Every corner passed.
+The margin bench (`benches/mux4pass_margin.sp`) ran on the extracted netlist `build/extracted/umtess__mux4pass_1.spice` at 20 corners, with 5 fF on X. A corner passes when every one of the 12 judged phases has X within 10% of its rail, every rising and falling delay was timed, and the worst rise and fall are within the corner's limits in `benches/mux4pass_margin_limits.toml`. A limit is the configuration's Liberty plus 5% at its two corners here, and a stated bound at the others; the margin is the limit over the delay, less one. Every corner passed.
+
+The netlist's first line: umtess__mux4pass_1, extracted by Magic
 
 | worst | corner | value |
 |---|---|---|
@@ -10,25 +12,25 @@ The margin bench (`benches/mux4pass_margin.sp`) ran on the extracted netlist `bu
 | rise | fs_n40C_1v60 | 9.631 ns |
 | fall | ss_n40C_1v60 | 0.627 ns |
 
-| corner | process | temperature (C) | supply (V) | level error (% of VDD) | errors | rise (ns) | fall (ns) | result |
-|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v60 | tt | -40 | 1.60 | 9.4e-07 | 0 | 2.015 | 0.520 | pass |
-| tt_n40C_1v95 | tt | -40 | 1.95 | 1.2e-06 | 0 | 0.266 | 0.321 | pass |
-| tt_100C_1v60 | tt | 100 | 1.60 | 0.00032 | 0 | 0.648 | 0.468 | pass |
-| tt_100C_1v95 | tt | 100 | 1.95 | 0.00029 | 0 | 0.220 | 0.333 | pass |
-| ss_n40C_1v60 | ss | -40 | 1.60 | 1.2e-06 | 0 | 4.750 | 0.627 | pass |
-| ss_n40C_1v95 | ss | -40 | 1.95 | 2.1e-06 | 0 | 0.429 | 0.372 | pass |
-| ss_100C_1v60 | ss | 100 | 1.60 | 6e-05 | 0 | 1.096 | 0.574 | pass |
-| ss_100C_1v95 | ss | 100 | 1.95 | 5.2e-05 | 0 | 0.313 | 0.399 | pass |
-| ff_n40C_1v60 | ff | -40 | 1.60 | 8.8e-07 | 0 | 0.832 | 0.438 | pass |
-| ff_n40C_1v95 | ff | -40 | 1.95 | 9.7e-07 | 0 | 0.164 | 0.275 | pass |
-| ff_100C_1v60 | ff | 100 | 1.60 | 0.0015 | 0 | 0.384 | 0.389 | pass |
-| ff_100C_1v95 | ff | 100 | 1.95 | 0.0014 | 0 | 0.152 | 0.281 | pass |
-| fs_n40C_1v60 | fs | -40 | 1.60 | 2.6e-06 | 0 | 9.631 | 0.505 | pass |
-| fs_n40C_1v95 | fs | -40 | 1.95 | 2e-06 | 0 | 0.544 | 0.320 | pass |
-| fs_100C_1v60 | fs | 100 | 1.60 | 0.0035 | 0 | 1.698 | 0.488 | pass |
-| fs_100C_1v95 | fs | 100 | 1.95 | 0.0029 | 0 | 0.343 | 0.347 | pass |
-| sf_n40C_1v60 | sf | -40 | 1.60 | 8.3e-07 | 0 | 0.671 | 0.569 | pass |
-| sf_n40C_1v95 | sf | -40 | 1.95 | 1.1e-06 | 0 | 0.178 | 0.326 | pass |
-| sf_100C_1v60 | sf | 100 | 1.60 | 1.7e-05 | 0 | 0.355 | 0.467 | pass |
-| sf_100C_1v95 | sf | 100 | 1.95 | 1.6e-05 | 0 | 0.165 | 0.325 | pass |
+| corner | process | temperature (C) | supply (V) | level error (% of VDD) | errors | rise (ns) | rise limit (ns) | rise margin | fall (ns) | fall limit (ns) | fall margin | limit from | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_n40C_1v60 | tt | -40 | 1.60 | 9.4e-07 | 0 | 2.015 | 2.520 | +25% | 0.520 | 0.650 | +25% | stated | pass |
+| tt_n40C_1v95 | tt | -40 | 1.95 | 1.2e-06 | 0 | 0.266 | 0.340 | +28% | 0.321 | 0.410 | +28% | stated | pass |
+| tt_100C_1v60 | tt | 100 | 1.60 | 0.00032 | 0 | 0.648 | 0.810 | +25% | 0.468 | 0.590 | +26% | stated | pass |
+| tt_100C_1v95 | tt | 100 | 1.95 | 0.00029 | 0 | 0.220 | 0.280 | +27% | 0.333 | 0.420 | +26% | stated | pass |
+| ss_n40C_1v60 | ss | -40 | 1.60 | 1.2e-06 | 0 | 4.750 | 4.968 | +5% | 0.627 | 0.660 | +5% | liberty/central_ss_n40C_1v60.lib + 5% | pass |
+| ss_n40C_1v95 | ss | -40 | 1.95 | 2.1e-06 | 0 | 0.429 | 0.540 | +26% | 0.372 | 0.470 | +26% | stated | pass |
+| ss_100C_1v60 | ss | 100 | 1.60 | 6e-05 | 0 | 1.096 | 1.140 | +4% | 0.574 | 0.603 | +5% | liberty/central_ss_100C_1v60.lib + 5% | pass |
+| ss_100C_1v95 | ss | 100 | 1.95 | 5.2e-05 | 0 | 0.313 | 0.400 | +28% | 0.399 | 0.500 | +25% | stated | pass |
+| ff_n40C_1v60 | ff | -40 | 1.60 | 8.8e-07 | 0 | 0.832 | 1.040 | +25% | 0.438 | 0.550 | +26% | stated | pass |
+| ff_n40C_1v95 | ff | -40 | 1.95 | 9.7e-07 | 0 | 0.164 | 0.210 | +28% | 0.275 | 0.350 | +27% | stated | pass |
+| ff_100C_1v60 | ff | 100 | 1.60 | 0.0015 | 0 | 0.384 | 0.480 | +25% | 0.389 | 0.490 | +26% | stated | pass |
+| ff_100C_1v95 | ff | 100 | 1.95 | 0.0014 | 0 | 0.152 | 0.190 | +25% | 0.281 | 0.360 | +28% | stated | pass |
+| fs_n40C_1v60 | fs | -40 | 1.60 | 2.6e-06 | 0 | 9.631 | 12.040 | +25% | 0.505 | 0.640 | +27% | stated | pass |
+| fs_n40C_1v95 | fs | -40 | 1.95 | 2e-06 | 0 | 0.544 | 0.680 | +25% | 0.320 | 0.400 | +25% | stated | pass |
+| fs_100C_1v60 | fs | 100 | 1.60 | 0.0035 | 0 | 1.698 | 2.130 | +25% | 0.488 | 0.610 | +25% | stated | pass |
+| fs_100C_1v95 | fs | 100 | 1.95 | 0.0029 | 0 | 0.343 | 0.430 | +25% | 0.347 | 0.440 | +27% | stated | pass |
+| sf_n40C_1v60 | sf | -40 | 1.60 | 8.3e-07 | 0 | 0.671 | 0.840 | +25% | 0.569 | 0.720 | +27% | stated | pass |
+| sf_n40C_1v95 | sf | -40 | 1.95 | 1.1e-06 | 0 | 0.178 | 0.230 | +29% | 0.326 | 0.410 | +26% | stated | pass |
+| sf_100C_1v60 | sf | 100 | 1.60 | 1.7e-05 | 0 | 0.355 | 0.450 | +27% | 0.467 | 0.590 | +26% | stated | pass |
+| sf_100C_1v95 | sf | 100 | 1.95 | 1.6e-05 | 0 | 0.165 | 0.210 | +27% | 0.325 | 0.410 | +26% | stated | pass |
