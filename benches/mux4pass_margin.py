@@ -206,6 +206,9 @@ def read_limits(path=LIMITS, root=ROOT):
             if stated:
                 raise MarginError(f"limits {path}: {name} gives both a Liberty and "
                                   f"{', '.join(stated)}")
+            if not isinstance(row["liberty"], str) or not row["liberty"].strip():
+                raise MarginError(f"limits {path}: {name} liberty is {row['liberty']!r}, "
+                                  "not a path")
             source = Path(root) / row["liberty"]
             delays = liberty_delays(source)
             limit = {key: value * (1 + LIBERTY_TOLERANCE) for key, value in delays.items()}

@@ -349,6 +349,7 @@ FS_ROW = LIMITS_TEXT[LIMITS_TEXT.index(FS):LIMITS_TEXT.index("\n\n", LIMITS_TEXT
     ('reason = "the restorer', 'note = "the restorer', "unknown keys note"),
     ('liberty = "liberty/central_ss_n40C_1v60.lib"',
      'liberty = "liberty/central_ss_n40C_1v80.lib"', "Liberty"),
+    ('liberty = "liberty/central_ss_n40C_1v60.lib"', "liberty = 1", "not a path"),
     ("[[corner]]", "[[corner]", "limits"),
 ])
 def test_a_garbled_limits_file_fails(tmp_path, old, new, message):
