@@ -129,12 +129,17 @@ def interpolate(table, transition, load):
             + u * ((1 - v) * rows[i1][j0] + v * rows[i1][j1]))
 
 
-def liberty_delays(path, cell=CELL):
-    """{rise_ns, fall_ns}: the Liberty's worst A0 to A3 to X delay at the deck's edge and load."""
+def liberty_delays(path, cell=CELL, corner=None):
+    """{rise_ns, fall_ns}: the Liberty's worst A0 to A3 to X delay at the deck's edge and load.
+
+    With `corner`, the library's operating conditions must bear that name.
+    """
     try:
         library = liberty.read(path)
     except (OSError, liberty.LibertyError) as error:
         raise MarginError(f"Liberty {path}: {error}") from None
+    if corner is not None and library.operating_conditions != corner:
+        raise MarginError(f"Liberty {path} is for {library.operating_conditions}, not {corner}")
     found = [c for c in library.cells if c.name == cell]
     if len(found) != 1:
         raise MarginError(f"Liberty {path} holds {len(found)} cells named {cell}, not one")
@@ -210,7 +215,7 @@ def read_limits(path=LIMITS, root=ROOT):
                 raise MarginError(f"limits {path}: {name} liberty is {row['liberty']!r}, "
                                   "not a path")
             source = Path(root) / row["liberty"]
-            delays = liberty_delays(source)
+            delays = liberty_delays(source, corner=name)
             limit = {key: value * (1 + LIBERTY_TOLERANCE) for key, value in delays.items()}
             limit["source"] = f"{row['liberty']} + {LIBERTY_TOLERANCE:.0%}"
         else:
@@ -312,9 +317,9 @@ def report(results, netlist, command):
               f"the {PHASES} judged phases has X within {LEVEL_LIMIT_PCT}% of its rail, "
               "every rising and falling delay was timed, and the worst rise and fall are "
               "within the corner's limits in `benches/mux4pass_margin_limits.toml`. A limit "
-              f"is the configuration's Liberty plus {LIBERTY_TOLERANCE:.0%} at its two corners "
-              "here, and a stated bound at the others; the margin is the limit over the "
-              "delay, less one. "
+              f"is the configuration's Liberty plus {LIBERTY_TOLERANCE:.0%} at its "
+              f"{sum(r['limit']['source'] != 'stated' for r in results)} corners here, and a "
+              "stated bound at the others; the margin is the limit over the delay, less one. "
               + ("Every corner passed." if not failed
                  else f"{len(failed)} of {len(results)} corners failed."), ""]
     first = Path(netlist).read_text().splitlines()[:1]

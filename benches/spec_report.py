@@ -3,8 +3,9 @@
 Reads a signoff configuration (its benches, spec rows, corners and faults) and the
 values.csv that `signoff run CONFIG` leaves in build/signoff/NAME/spec/, and writes a
 Markdown table of every row of the cell with its limit and the value at each place
-where it was measured. A row of the cell that has no value, a value at a place that
-is not a corner of the configuration, or a line of values.csv that cannot be read is
+where it was measured. A row of the cell that lacks a value at a corner it runs at
+(its `corners`, else every corner of the configuration), a value at a place that is
+not a corner of the configuration, or a line of values.csv that cannot be read is
 an error, and nothing is written.
 """
 
@@ -94,8 +95,12 @@ def collect(config, values, cell):
         found[(name, where)] = value
         netlists.add(netlist)
     for row in rows:
-        if not any(key[0] == row["name"] for key in found):
+        measured = {where.split()[0] for name, where in found if name == row["name"]}
+        if not measured:
             raise ReportError(f"row {row['name']} has no value")
+        absent = [corner for corner in row.get("corners", corners) if corner not in measured]
+        if absent:
+            raise ReportError(f"row {row['name']} has no value at {', '.join(absent)}")
     return rows, places, found, netlists
 
 

@@ -2,7 +2,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, changed_copy
 
 sys.path.insert(0, str(ROOT / "benches"))
 import latch_constraints as bench           # noqa: E402
@@ -11,11 +11,7 @@ LIBERTY = CASES / "latch_constraints" / "latch.lib"
 
 
 def variant(tmp_path, old, new):
-    text = LIBERTY.read_text()
-    assert old in text
-    path = tmp_path / "variant.lib"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return changed_copy(LIBERTY.read_text(), tmp_path, "variant.lib", old, new)
 
 
 # LIBERTY

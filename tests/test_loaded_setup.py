@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import changed_copy, CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
 import latch_loaded_setup as bench          # noqa: E402
@@ -14,11 +14,7 @@ VDD = 1.8
 
 
 def variant(tmp_path, old, new, count=1):
-    text = LIBERTY.read_text()
-    assert text.count(old) >= count
-    path = tmp_path / "variant.lib"
-    path.write_text(text.replace(old, new, count))
-    return path
+    return changed_copy(LIBERTY.read_text(), tmp_path, "variant.lib", old, new, count)
 
 
 # LIBERTY

@@ -2,7 +2,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, changed_copy
 
 sys.path.insert(0, str(ROOT / "benches"))
 import mux4pass_margin as bench             # noqa: E402
@@ -172,17 +172,14 @@ def test_a_missing_kit_fails(monkeypatch, tmp_path):
 
 # CROSS-CHECK AGAINST LIBERTY
 
-def test_cold_delays_agree_with_the_liberty_of_the_extracted_cell(tmp_path):
-    # The deck's edges on A take 0.1 ns from rail to rail, a 0.06 ns Liberty transition;
-    # 5 fF on X lies between the 4 and 8 fF columns.
+def by_hand(corner):
+    """The committed Liberty's worst A0 to A3 to X delays at the deck's edge and load,
+    read with numpy's own interpolation. The deck's edges on A take 0.1 ns from rail
+    to rail, 0.06 ns between the 20% and 80% thresholds, an index point; 5 fF on X
+    lies between the 4 and 8 fF columns."""
     import numpy as np
     from umtess import liberty
-    netlist = ROOT / "build" / "extracted" / f"{bench.CELL}.spice"
-    corner = next(c for c in bench.corners() if c["name"] == "ss_n40C_1v60")
-    result = bench.run_corner(corner, bench.DECK.read_text(), netlist,
-                              bench.os.environ["PDK_ROOT"], tmp_path, WIDE)
-    assert result["reasons"] == []
-    cell = liberty.read(ROOT / "liberty" / "central_ss_n40C_1v60.lib").cell(bench.CELL)
+    cell = liberty.read(ROOT / "liberty" / f"central_{corner}.lib").cell(bench.CELL)
     expected = {}
     for timing in cell.pin("X").timing:
         if timing.related_pin in ("A0", "A1", "A2", "A3"):
@@ -191,6 +188,16 @@ def test_cold_delays_agree_with_the_liberty_of_the_extracted_cell(tmp_path):
                 row = table.values[table.index_1.index(0.06)]
                 value = float(np.interp(0.005, table.index_2, row))
                 expected[name] = max(expected.get(name, 0.0), value)
+    return expected
+
+
+def test_cold_delays_agree_with_the_liberty_of_the_extracted_cell(tmp_path):
+    netlist = ROOT / "build" / "extracted" / f"{bench.CELL}.spice"
+    corner = next(c for c in bench.corners() if c["name"] == "ss_n40C_1v60")
+    result = bench.run_corner(corner, bench.DECK.read_text(), netlist,
+                              bench.os.environ["PDK_ROOT"], tmp_path, WIDE)
+    assert result["reasons"] == []
+    expected = by_hand("ss_n40C_1v60")
     for name in ("rise_ns", "fall_ns"):
         assert result["figures"][name] == pytest.approx(expected[name], rel=0.05)
 
@@ -223,21 +230,8 @@ def test_a_delay_just_past_its_limit_fails(corner, name):
 
 
 def test_liberty_limits_are_the_liberty_at_the_decks_edge_and_load_plus_five_percent():
-    # Hand calculation: the committed table read with numpy's own interpolation. The
-    # deck's 0.1 ns edge is 0.06 ns between the 20% and 80% thresholds, an index point;
-    # 5 fF lies between the 4 and 8 fF columns.
-    import numpy as np
-    from umtess import liberty
     for corner in LIBERTY_CORNERS:
-        cell = liberty.read(ROOT / "liberty" / f"central_{corner}.lib").cell(bench.CELL)
-        expected = {}
-        for timing in cell.pin("X").timing:
-            if timing.related_pin in bench.DATA_INPUTS:
-                for kind, name in (("cell_rise", "rise_ns"), ("cell_fall", "fall_ns")):
-                    table = timing.tables[kind]
-                    row = table.values[table.index_1.index(0.06)]
-                    value = float(np.interp(0.005, table.index_2, row))
-                    expected[name] = max(expected.get(name, 0.0), value)
+        expected = by_hand(corner)
         for name in bench.DELAYS:
             assert LIMITS[corner][name] == pytest.approx(1.05 * expected[name], rel=1e-9)
 
@@ -324,10 +318,7 @@ LIMITS_TEXT = (ROOT / "benches" / "mux4pass_margin_limits.toml").read_text()
 
 
 def limits_case(tmp_path, old, new):
-    assert old in LIMITS_TEXT
-    path = tmp_path / "limits.toml"
-    path.write_text(LIMITS_TEXT.replace(old, new, 1))
-    return path
+    return changed_copy(LIMITS_TEXT, tmp_path, "limits.toml", old, new)
 
 
 FS = '[[corner]]\nname = "fs_n40C_1v60"\nrise_ns = 12.04\nfall_ns = 0.64\n'
@@ -350,6 +341,8 @@ FS_ROW = LIMITS_TEXT[LIMITS_TEXT.index(FS):LIMITS_TEXT.index("\n\n", LIMITS_TEXT
     ('liberty = "liberty/central_ss_n40C_1v60.lib"',
      'liberty = "liberty/central_ss_n40C_1v80.lib"', "Liberty"),
     ('liberty = "liberty/central_ss_n40C_1v60.lib"', "liberty = 1", "not a path"),
+    ('liberty = "liberty/central_ss_n40C_1v60.lib"',
+     'liberty = "liberty/central_ss_100C_1v60.lib"', "is for ss_100C_1v60, not ss_n40C_1v60"),
     ("[[corner]]", "[[corner]", "limits"),
 ])
 def test_a_garbled_limits_file_fails(tmp_path, old, new, message):

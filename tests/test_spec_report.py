@@ -2,7 +2,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, changed_copy
 
 sys.path.insert(0, str(ROOT / "benches"))
 import spec_report as tool                  # noqa: E402
@@ -12,14 +12,8 @@ CONFIG = tool.read_config(HERE / "config.toml")
 VALUES_TEXT = (HERE / "values.csv").read_text()
 
 
-def values(tmp_path, old=None, new=None):
-    text = VALUES_TEXT
-    if old is not None:
-        assert old in text
-        text = text.replace(old, new)
-    path = tmp_path / "values.csv"
-    path.write_text(text)
-    return tool.read_values(path)
+def values(tmp_path, old="", new=""):
+    return tool.read_values(changed_copy(VALUES_TEXT, tmp_path, "values.csv", old, new))
 
 
 def make(found):
@@ -87,6 +81,8 @@ def test_a_missing_or_empty_values_file_fails(tmp_path):
     ("write_margin,tt_025C_1v80,200.0,mV,layout\nwrite_margin,ss_100C_1v60,350.5,mV,layout\n",
      "", "write_margin has no value"),
     ("hold_flips,ss_100C_1v60", "hold_flips,ff_n40C_1v95", "not a corner"),
+    ("hold_excursion,ss_100C_1v60,100.0,mV,layout\n", "",
+     "hold_excursion has no value at ss_100C_1v60"),
     ("hold_flips,ss_100C_1v60", "hold_flips,tt_025C_1v80", "two values"),
 ])
 def test_a_row_without_a_place_or_with_a_strange_one_fails(tmp_path, old, new, message):
@@ -126,3 +122,12 @@ def test_a_row_with_no_limit_that_is_not_a_stretch_row_fails(tmp_path):
     del spec[1]["max"]
     with pytest.raises(tool.ReportError, match="hold_excursion has no limit"):
         tool.report(dict(CONFIG, spec=spec), values(tmp_path), "latch", "c", "v", "a command")
+
+
+def test_a_row_limited_to_some_corners_needs_a_value_only_there(tmp_path):
+    spec = [dict(row) for row in CONFIG["spec"]]
+    spec[1]["corners"] = ["tt_025C_1v80"]
+    found = values(tmp_path, "hold_excursion,ss_100C_1v60,100.0,mV,layout\n", "")
+    text, _ = tool.report(dict(CONFIG, spec=spec), found, "latch", "c", "v", "a command")
+    assert row_line(text, "hold_excursion") == \
+        "| `hold_excursion` | at most 100 mV | 26.9 | not measured |"

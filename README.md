@@ -71,8 +71,8 @@ skewed and fast corners, which the configuration does not hold. Both hold the ri
 fall to the limits of `benches/mux4pass_margin_limits.toml`: at ss_n40C_1v60 and
 ss_100C_1v60 the configuration's own Liberty at the deck's edge and load plus the 5%
 that signoff's arcs check allows, and at the other corners the committed cell's delay
-plus 25%. The sizing study's variant with 0.42 um pass devices fails four corners
-(`runs/mux4pass_margin_pass042.md`).
+plus 25%. The sizing study's variant with 0.42 um pass devices fails four corners even
+on its schematic (`runs/mux4pass_margin_pass042.md`).
 
 Four scripts in `benches/` are studies of our own, not sign-off: `latch_setup_load.py`
 (setup against the load on Q, `runs/latch_setup_load.md`), `latch_setup_guard.py`

@@ -2,7 +2,7 @@
 
 # Switch mux margin
 
-The margin bench (`benches/mux4pass_margin.sp`) ran on the schematic `build/mux4pass_variant/pass_0.42.cdl` at 20 corners, with 5 fF on X. A corner passes when every one of the 12 judged phases has X within 10% of its rail, every rising and falling delay was timed, and the worst rise and fall are within the corner's limits in `benches/mux4pass_margin_limits.toml`. A limit is the configuration's Liberty plus 5% at its two corners here, and a stated bound at the others; the margin is the limit over the delay, less one. 4 of 20 corners failed.
+The margin bench (`benches/mux4pass_margin.sp`) ran on the schematic `build/mux4pass_variant/pass_0.42.cdl` at 20 corners, with 5 fF on X. A corner passes when every one of the 12 judged phases has X within 10% of its rail, every rising and falling delay was timed, and the worst rise and fall are within the corner's limits in `benches/mux4pass_margin_limits.toml`. A limit is the configuration's Liberty plus 5% at its 2 corners here, and a stated bound at the others; the margin is the limit over the delay, less one. 4 of 20 corners failed.
 
 The netlist's first line: The schematic of umtess__mux4pass_1, variant 'pass 0.42 um' of the sizing study; written by benches/mux4pass_sizing.py --write
 
