@@ -15,7 +15,7 @@ EXTRACTED := $(TIMED:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/liberty/central_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds lef liberty verilog area views pin-access margin test signoff check clean
+.PHONY: all gds lef liberty verilog area views pin-access routed margin test signoff check clean
 
 all: gds lef liberty verilog area
 
@@ -57,9 +57,52 @@ views: all
 # Four of each row cell on our site, one in each orientation, routed by OpenROAD
 # on met1 to met3 with the sky130hd technology LEF and tracks of OpenROAD-flow-scripts.
 FLOW_HOME ?= /opt/orfs/flow
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
 
 pin-access: lef
 	FLOW_HOME=$(FLOW_HOME) $(PYTHON) flow/pin_access/check.py build/lef build/pin_access
+
+# ROUTED BLOCK
+# A copy of the sky130hd platform with our site, cells, views and rails, made afresh
+# for each run, and the slice of flow/central placed and routed on it with the
+# flow's fixed seed. The RC rules are the kit's nominal OpenRCX rules.
+ROUTED := build/central
+ROUTED_PLATFORM := $(ROUTED)/platform
+ROUTED_RESULTS := $(ROUTED)/results/umtess_sky130hd/central/base
+ROUTED_CORES ?= 2
+ROUTED_LEF := lef/umtess_site.lef $(CELLS:%=lef/%.lef)
+
+routed: $(ROUTED_RESULTS)/6_final.gds
+
+$(ROUTED)/slice_netlist.v: flow/central/slice.v liberty/central_tt_025C_1v80.lib
+	mkdir -p $(ROUTED)
+	yosys -q -l $(ROUTED)/yosys.log -p "read_liberty -lib liberty/central_tt_025C_1v80.lib; \
+	  read_verilog flow/central/slice.v; hierarchy -check -top umtess_central_slice; flatten; \
+	  opt_clean -purge; rename -unescape; check -assert; write_verilog -noattr $@"
+
+$(ROUTED)/platform.stamp: $(wildcard flow/central/platform/*) $(ROUTED_LEF) $(LIBERTY:build/%=%) $(GDS)
+	rm -rf $(ROUTED_PLATFORM)
+	mkdir -p $(ROUTED_PLATFORM)
+	cp -r $(FLOW_HOME)/platforms/sky130hd/. $(ROUTED_PLATFORM)
+	rm -rf $(ROUTED_PLATFORM)/lib/* $(ROUTED_PLATFORM)/gds/* $(ROUTED_PLATFORM)/cdl $(ROUTED_PLATFORM)/rcx_patterns.rules \
+	  $(ROUTED_PLATFORM)/lvs $(ROUTED_PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/openlane/rules.openrcx.$(PDK).nom.calibre \
+	  $(ROUTED_PLATFORM)/rcx_patterns.rules
+	{ sed '/^END LIBRARY/d' lef/umtess_site.lef; \
+	  for lef in $(CELLS:%=lef/%.lef); do sed -n '/^MACRO/,/^END umtess/p' $$lef; echo; done; \
+	  echo "END LIBRARY"; } > $(ROUTED_PLATFORM)/lef/umtess_merged.lef
+	cp $(LIBERTY:build/%=%) $(ROUTED_PLATFORM)/lib/
+	cp $(GDS) $(ROUTED_PLATFORM)/gds/
+	cp flow/central/platform/* $(ROUTED_PLATFORM)/
+	touch $@
+
+$(ROUTED_RESULTS)/6_final.gds: $(ROUTED)/slice_netlist.v $(ROUTED)/platform.stamp \
+                               flow/central/config.mk flow/central/constraint.sdc
+	rm -rf $(ROUTED)/logs $(ROUTED)/objects $(ROUTED)/reports $(ROUTED)/results
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/central/config.mk) \
+	  FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(abspath $(ROUTED)) PLATFORM_DIR=$(abspath $(ROUTED_PLATFORM)) \
+	  UMTESS_NETLIST=$(abspath $(ROUTED)/slice_netlist.v) NUM_CORES=$(ROUTED_CORES)
 
 # SWITCH MUX MARGIN
 # The margin deck at all 20 corners of the operating range on the extracted netlist,

@@ -25,8 +25,10 @@ def library(corner, cells, comment):
         temperature=corner.temp,
         templates=[
             liberty.Template(core.DELAY_TEMPLATE, variables, core.TRANSITIONS, core.LOADS),
-            liberty.Template(core.POWER_TEMPLATE, variables, core.TRANSITIONS, core.LOADS,
-                             power=True),
+            # OpenSTA's power tables take input_transition_time only; with the delay
+            # tables' input_net_transition its report_power stops on STA-0226.
+            liberty.Template(core.POWER_TEMPLATE, ("input_transition_time", variables[1]),
+                             core.TRANSITIONS, core.LOADS, power=True),
             liberty.Template(core.INPUT_POWER_TEMPLATE, ("input_transition_time",),
                              core.TRANSITIONS, power=True),
             *extra,
