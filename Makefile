@@ -70,10 +70,12 @@ pin-access: lef
 ROUTED := build/central
 ROUTED_PLATFORM := $(ROUTED)/platform
 ROUTED_RESULTS := $(ROUTED)/results/umtess_sky130hd/central/base
-ROUTED_CORES ?= 2
+ROUTED_LOGS := $(ROUTED)/logs/umtess_sky130hd/central/base
 ROUTED_LEF := lef/umtess_site.lef $(CELLS:%=lef/%.lef)
 
 routed: $(ROUTED_RESULTS)/6_final.gds
+	$(PYTHON) flow/central/report.py --results $(ROUTED_RESULTS) --logs $(ROUTED_LOGS) \
+	  --netlist $(ROUTED)/slice_netlist.v --out $(ROUTED)/report --report $(ROUTED)/report.md
 
 $(ROUTED)/slice_netlist.v: flow/central/slice.v liberty/central_tt_025C_1v80.lib
 	mkdir -p $(ROUTED)
@@ -97,12 +99,13 @@ $(ROUTED)/platform.stamp: $(wildcard flow/central/platform/*) $(ROUTED_LEF) $(LI
 	cp flow/central/platform/* $(ROUTED_PLATFORM)/
 	touch $@
 
+# The detailed router's result can depend on its thread count, so that is fixed too.
 $(ROUTED_RESULTS)/6_final.gds: $(ROUTED)/slice_netlist.v $(ROUTED)/platform.stamp \
-                               flow/central/config.mk flow/central/constraint.sdc
+                               $(wildcard flow/central/*.mk flow/central/*.sdc flow/central/*.tcl)
 	rm -rf $(ROUTED)/logs $(ROUTED)/objects $(ROUTED)/reports $(ROUTED)/results
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/central/config.mk) \
 	  FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(abspath $(ROUTED)) PLATFORM_DIR=$(abspath $(ROUTED_PLATFORM)) \
-	  UMTESS_NETLIST=$(abspath $(ROUTED)/slice_netlist.v) NUM_CORES=$(ROUTED_CORES)
+	  UMTESS_NETLIST=$(abspath $(ROUTED)/slice_netlist.v) NUM_CORES=2
 
 # SWITCH MUX MARGIN
 # The margin deck at all 20 corners of the operating range on the extracted netlist,
@@ -123,13 +126,13 @@ $(VENV)/bin/pytest:
 	$(VENV)/bin/pip install --quiet pytest
 
 # The pin capacitance cross-check reads the extracted netlist.
-test: $(VENV)/bin/pytest $(GDS) $(EXTRACTED)
+test: $(VENV)/bin/pytest $(GDS) $(EXTRACTED) routed
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: all
+signoff: all routed
 	signoff run $(CONFIG)
 
-check: all test margin
+check: all routed test margin
 	signoff run $(CONFIG); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -12,8 +12,9 @@ Liberty characterised by ``umtess/characterise/`` on the netlist of
 
 Built so far are the tap cell, the two fill cells and the four central cells (the
 transmission-gate mux stage, the configuration latch, the switch mux and the mirror
-adder), with the central sign-off configuration at three corners. Everything else
-below is planned, and each planned part stands as a row in ``signoff/pending``.
+adder), with the central sign-off configuration at three corners and its routed block.
+Everything else below is planned, and each planned part stands as a row in
+``signoff/pending``.
 
 Leaf template
 -------------
@@ -82,8 +83,8 @@ check of ``signoff`` judges that every metal is under a pin or an obstruction, b
 that an access spot exists, so ``umtess/access.py`` finds the spots from the drawn
 shapes and ``tests/test_access.py`` holds every cell to the rule. The OpenROAD run in
 ``runs/pin_access.md`` places four instances of each row cell, one in each
-orientation, on our site and has the detailed router reach every signal pin; the routed block of the central configuration
-is what signs it off.
+orientation, on our site and has the detailed router reach every signal pin. The routed
+block of the central configuration signs it off.
 
 Rows of our own
 ~~~~~~~~~~~~~~~
@@ -525,8 +526,8 @@ cell the configuration does not list fails its ``liberty`` check.
    * - ``signoff/central.toml``
      - in use
      - tap, fill and the four central cells
-     - the ``mux_driven`` recorded row, the latch benches and the switch mux margin
-       bench; later the routed block of these cells
+     - the ``mux_driven`` recorded row, the latch benches, the switch mux margin
+       bench and the routed block of these cells
    * - ``signoff/library.toml``
      - planned
      - every leaf cell and the LUT4 block
@@ -540,8 +541,7 @@ For the cells, ``signoff`` runs DRC in the kit's KLayout deck and in Magic's ful
 abutment in every flip, LVS, extraction, LEF, the check that no cell copies a kit cell,
 logic, Liberty, and arcs against its own ngspice runs to 5% or 2 ps. It also compares
 the committed LEF, Liberty and Verilog with freshly built ones. The central
-configuration ends ``SIGNOFF OPEN`` at present, with only ``routed`` failing, because
-its routed block is not built yet.
+configuration ends ``SIGNOFF PASS``.
 
 A routed block places and routes every row cell of its configuration with
 OpenROAD-flow-scripts. The library's block is a structural netlist of the tile, with
@@ -550,6 +550,68 @@ tile does not use. The flow runs on a copy of the sky130hd platform that the bui
 makes under ``build/``, with our site and our tap, fill, tie and buffer cells. The
 central block is routed with port buffering, timing repair and tie insertion off, so
 it holds only the cells of its configuration.
+
+Central routed block
+~~~~~~~~~~~~~~~~~~~~
+
+The tile is not designed yet, so the central block is a four-bit slice built from the
+cells the tile will use (``flow/central/slice.v``). Each bit holds a LUT2, whose four
+latches are read by a tree of three mux stages, and a switch mux, whose two select
+latches pick one of four tracks. A mirror adder adds the two with the ripple carry.
+The library has no inverter yet, so each LUT input arrives with its complement from a
+port. All six latches of a bit share one strobe, and the six data lines run across
+the four bits.
+
+Yosys flattens the netlist against the typical Liberty, and ``make routed`` places and
+routes it with OR_SEED 1 and two threads. The platform is the flow's sky130hd, copied to
+``build/central/platform`` with our site, LEF, Liberty and GDS, and these changes:
+
+- ``umtess__tap_1`` at most 14 um apart in every row, and both fill cells;
+- met1 followpins 0.34 um wide over the cells' own rails, and met4 straps 1.6 um wide
+  at a 13.8 um pitch that carry the supply pins;
+- the kit's nominal OpenRCX rules in place of the platform's empty file.
+
+Port buffering, tie insertion, timing repair, antenna repair and clock tree synthesis
+are off. The flow calls ``repair_design`` after placement and clock tree synthesis
+whatever its settings, and both stop without a buffer cell, so
+``flow/central/keep_netlist.tcl`` makes them do nothing; the block has no clock.
+
+``flow/central/report.py`` then checks that the placed logic instances are exactly
+those of the netlist, with the same connections in the flow's final netlist, that
+every cell of the configuration is used and no other, that the detailed router and
+the antenna check left no violation, and that every connected driver has parasitics.
+It times the block in OpenSTA at the three corners with the flow's parasitics
+(``runs/central_routed.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - core
+     - 28.06 x 26.18 um, 11 rows, 734.6 um2
+   * - cells
+     - 44 logic, 26 taps, 132 fills
+   * - utilisation
+     - 63.5% with taps, 59.6% logic alone
+   * - worst path, tt_025C_1v80
+     - 1.656 ns
+   * - worst path, ss_100C_1v60
+     - 2.836 ns
+   * - worst path, ss_n40C_1v60
+     - 7.038 ns
+
+At every corner the worst path runs from ``track[0]`` through a switch mux and the
+carry chain to ``sum[3]``. At ss_n40C_1v60 the switch mux passing a 1 takes 4.85 ns
+of the 7.04 ns. The delays are reported, not held to a limit, since the slice has no
+specification of its own. The signoff ``routed`` check runs DRC and LVS on the block;
+neither it nor our report checks metal density.
+
+The first run of the block showed that OpenSTA's ``report_power`` stopped with
+STA-0226 on our Liberty, because its output power tables were indexed by
+``input_net_transition``, which OpenSTA's power model does not read. The characteriser
+now writes ``input_transition_time`` there, as the kit's Liberty does, and
+``tests/test_sta.py`` runs ``report_power`` at every corner.
 
 The operating range is -40 C to 100 C at 1.60 V to 1.95 V.
 

@@ -31,7 +31,7 @@ First review
        the first central cell and belong to every configuration. The central block
        is routed with buffering, repair and tie insertion off.
      - ``signoff run signoff/central.toml`` in CI (drc, abutment and lvs with our
-       tap). The routed part is not covered yet: the central routed block.
+       tap, and routed on the block of ``flow/central``, ``make routed``).
    * - One Liberty file per corner holds cells that a configuration does not list,
        and the liberty check fails it.
      - serious

@@ -1,11 +1,12 @@
 import math
+import os
 import re
 import shutil
 import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, changed_copy
 from umtess import liberty
 
 CASE = CASES / "sta"
@@ -247,3 +248,34 @@ def test_latch_setup_and_hold_at_d_are_the_table_entries():
 def test_latch_report_without_a_check_fails(report):
     with pytest.raises(ValueError):
         latch_checks(report)
+
+
+def power_run(liberty_path):
+    """OpenSTA's report_power on one of each timed cell; its Total row in watts."""
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "power.tcl")], cwd=ROOT,
+                          env=dict(os.environ, UMTESS_LIBERTY=str(liberty_path)),
+                          capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    rows = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$", output, re.M)
+    if done.returncode != 0 or "Critical" in output or "Error" in output or len(rows) != 1:
+        raise ValueError(f"report_power did not finish:\n{output}")
+    internal, switching, leakage, total = (float(value) for value in rows[0])
+    if not (internal > 0 and switching > 0 and leakage > 0 and total > 0):
+        raise ValueError(f"report_power gave {rows[0]}")
+    return internal, switching, leakage, total
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60"])
+def test_report_power_reads_every_corner(corner):
+    internal, switching, leakage, total = power_run(ROOT / "liberty" / f"central_{corner}.lib")
+    assert total == pytest.approx(internal + switching + leakage, rel=1e-4)
+
+
+def test_report_power_stops_on_power_tables_by_input_net_transition(tmp_path):
+    # OpenSTA reads power tables only by input_transition_time; the delay tables'
+    # variable makes report_power stop with STA-0226.
+    text = (ROOT / "liberty" / "central_tt_025C_1v80.lib").read_text()
+    old = 'power_lut_template ("energy_7x7") {\n    variable_1 : input_transition_time ;'
+    path = changed_copy(text, tmp_path, "old.lib", old, old.replace("input_transition_time", "input_net_transition"))
+    with pytest.raises(ValueError, match="unsupported table axes"):
+        power_run(path)

@@ -16,7 +16,8 @@ built. `doc/leaf_template.rst` covers the template and the cells drawn so far, a
 
 Everything the project runs comes with the machine image: the `signoff` command, the
 sky130A kit, ngspice, Magic, Netgen, KLayout (with the `klayout` module of Python
-3.11), OpenROAD with OpenSTA (`sta`) and Icarus Verilog. The project installs none of them. `PDK_ROOT`
+3.11), OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts (`FLOW_HOME`, on the image
+`/opt/orfs/flow`), Yosys and Icarus Verilog. The project installs none of them. `PDK_ROOT`
 must name the folder that holds `sky130A`, which on the image is `/opt/pdk`:
 
     export PDK_ROOT=/opt/pdk PDK=sky130A
@@ -29,7 +30,8 @@ that holds the sky130A kit, which comes with the machine image (there, /opt/pdk)
 | command | what it does |
 |---|---|
 | `make` | draws every cell (`build/gds`), writes LEF (`build/lef`), extracts the cells with `signoff extract`, characterises them at the three corners (`build/liberty`), writes the Verilog with its specify block (`build/verilog`) and the area report (`runs/area_central.md`) |
-| `make check` | builds as `make` does, makes the test venv in `build/venv` with pytest, runs the tests, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
+| `make routed` | places and routes the central block (`flow/central`) with OpenROAD-flow-scripts on a copy of the sky130hd platform with our site, cells and rails in `build/central`, then checks that it holds exactly its netlist's cells with no routing or antenna violation and times it in OpenSTA at the three corners (`build/central/report.md`; the committed run is `runs/central_routed.md`) |
+| `make check` | builds as `make` does, routes the central block, makes the test venv in `build/venv` with pytest, runs the tests and `make margin`, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
 | `make margin` | runs the switch mux margin deck at all 20 corners of the operating range (tt, ss, ff, fs, sf; -40 C, 100 C; 1.60 V, 1.95 V) on the extracted netlist and fails if X misses its rail at any, or if its rise or fall is above that corner's limit in `benches/mux4pass_margin_limits.toml`; part of `make check`, with the table in `build/mux4pass_margin.md` (the committed run is `runs/mux4pass_margin.md`). `MARGIN_NETLIST=FILE` runs another netlist of the cell |
 | `make pin-access` | writes the LEF and routes four of each row cell (mux stage, latch, switch mux, mirror adder), one in each orientation, with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
 
@@ -52,10 +54,17 @@ Its last line is the verdict.
 | `SIGNOFF FAIL` | 1 | something failed that `signoff/pending` does not list |
 
 `signoff/pending` also holds every cell, bench, fault and corner of the design that
-is not built yet, so it is empty only when all of them are. At present the
-central configuration ends `SIGNOFF OPEN`: every check passes for the four central
-cells and the tap and fill cells at tt_025C_1v80, ss_100C_1v60 and ss_n40C_1v60, and
-only its routed block, which does not exist yet, is open.
+is not built yet, so it is empty only when all of them are. The central configuration
+ends `SIGNOFF PASS`: every check passes for the four central cells and the tap and
+fill cells at tt_025C_1v80, ss_100C_1v60 and ss_n40C_1v60, routed block included.
+No release is cut while `signoff/pending` holds a row.
+
+The routed block is a four-bit slice of the central cells (a LUT2 of four latches and
+three mux stages, a switch mux with its two select latches and a mirror adder in each
+bit, on one carry chain), placed and routed by `make routed` with the flow's fixed
+seed. Its core is 28.06 x 26.18 um at 63.5% utilisation with the taps, and its worst
+path, from a track through a switch mux and the carry chain to `sum[3]`, takes
+1.656 ns at tt_025C_1v80 and 7.038 ns at ss_n40C_1v60 (`runs/central_routed.md`).
 
 The latch's setup and pulse width are the worse bound of 0.5 fF and its 4 fF rating
 on Q and Q_N, which signoff's arcs check (simulating at 0.5 fF) does not share. The
@@ -115,7 +124,8 @@ Our site `umtess_7t` is 2.38 um high and the kit's `unithd` is 2.72 um, so our c
 cannot share rows with sky130_fd_sc_hd cells. OpenROAD refuses a floorplan with both
 sites (IFP-0054, `runs/mixed_rows.md`). A block built from our cells therefore uses
 our own tap and fill cells, and our own inverter, buffer and tie cells once those are
-drawn.
+drawn. Until then a flow must run with port buffering, tie insertion, timing repair
+and clock tree synthesis off, as `flow/central/config.mk` does.
 
 ## Time budget
 
