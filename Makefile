@@ -76,6 +76,7 @@ ROUTED_LEF := lef/umtess_site.lef $(CELLS:%=lef/%.lef)
 routed: $(ROUTED_RESULTS)/6_final.gds
 	$(PYTHON) flow/central/report.py --results $(ROUTED_RESULTS) --logs $(ROUTED_LOGS) \
 	  --netlist $(ROUTED)/slice_netlist.v --out $(ROUTED)/report --report $(ROUTED)/report.md
+	$(PYTHON) flow/central/simulate.py $(ROUTED_RESULTS)/6_final.v $(ROUTED)/simulation
 
 $(ROUTED)/slice_netlist.v: flow/central/slice.v liberty/central_tt_025C_1v80.lib
 	mkdir -p $(ROUTED)

@@ -607,6 +607,17 @@ of the 7.04 ns. The delays are reported, not held to a limit, since the slice ha
 specification of its own. The signoff ``routed`` check runs DRC and LVS on the block;
 neither it nor our report checks metal density.
 
+``flow/central/slice_tb.v`` uses the routed netlist as a user would, in Icarus Verilog
+with the cells' models and their specify delays. It writes 20 configurations through
+the latches, then compares the sums and the carry out with its own model: every LUT2
+table in every bit at every input word, every track select with each track at 0 and
+1, and a carry that rises and falls through all four adders, 4232 vectors in all.
+An x or z on an output counts as a mismatch. ``make routed`` runs it on the flow's
+final netlist, and ``tests/test_slice_sim.py`` also runs it on the source and on six
+planted faults in ``tests/faults/``, each of which it must catch. Icarus does not run
+the latch's setup and width checks, so the bench keeps its data 2 ns either side of
+each strobe, far outside them.
+
 The first run of the block showed that OpenSTA's ``report_power`` stopped with
 STA-0226 on our Liberty, because its output power tables were indexed by
 ``input_net_transition``, which OpenSTA's power model does not read. The characteriser
