@@ -246,7 +246,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/central.toml")
     parser.add_argument("--out", required=True, help="folder for the tool runs")
     parser.add_argument("--report", required=True)
-    parser.add_argument("--command", default="make routed-report")
+    parser.add_argument("--command", default="make routed")
     args = parser.parse_args(argv)
 
     results = Path(args.results)

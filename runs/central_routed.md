@@ -1,7 +1,7 @@
 <!-- written by flow/central/report.py; do not edit -->
 # Routed block of the central cells
 
-`make routed-report`, which runs OpenROAD-flow-scripts on `flow/central/slice.v` with OR_SEED = 1 and two threads, then OpenSTA at each corner of `signoff/central.toml` on the flow's netlist and parasitics (the kit's nominal OpenRCX rules).
+`make routed`, which runs OpenROAD-flow-scripts on `flow/central/slice.v` with OR_SEED = 1 and two threads, then OpenSTA at each corner of `signoff/central.toml` on the flow's netlist and parasitics (the kit's nominal OpenRCX rules).
 
 | figure | value |
 |---|---|
