@@ -569,7 +569,8 @@ routes it with OR_SEED 1 and two threads. The platform is the flow's sky130hd, c
 - ``umtess__tap_1`` at most 14 um apart in every row, and both fill cells;
 - met1 followpins 0.34 um wide over the cells' own rails, and met4 straps 1.6 um wide
   at a 13.8 um pitch that carry the supply pins;
-- the kit's nominal OpenRCX rules in place of the platform's empty file.
+- the kit's nominal OpenRCX rules (``rules.openrcx.sky130A.nom.calibre``), because the
+  platform's own rules file is a link to another platform that the copy does not follow.
 
 Port buffering, tie insertion, timing repair, antenna repair and clock tree synthesis
 are off. The flow calls ``repair_design`` after placement and clock tree synthesis
@@ -608,7 +609,7 @@ specification of its own. The signoff ``routed`` check runs DRC and LVS on the b
 neither it nor our report checks metal density.
 
 ``flow/central/slice_tb.v`` uses the routed netlist as a user would, in Icarus Verilog
-with the cells' models and their specify delays. It writes 20 configurations through
+with the cells' models and their specify delays. It writes 22 configurations through
 the latches, then compares the sums and the carry out with its own model: every LUT2
 table in every bit at every input word, every track select with each track at 0 and
 1, and a carry that rises and falls through all four adders, 4232 vectors in all.

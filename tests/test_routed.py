@@ -41,6 +41,11 @@ def test_figures_are_read():
     ("\tCORE\t8.7400", "\tBLOCK\t8.7400"),
     ("\tCORE\t8.7400", "\tCORE\t0.0000"),
     ("slice_0__switch_mux\t", "slice_0__first_adder\t"),
+    ("rows\t11", "rows\t0"),
+    ("rows\t11", "rows\t-3"),
+    ("core\t4.1400\t4.7600\t32.2000", "core\t4.1400\t4.7600\tinf"),
+    ("\tCORE\t8.7400", "\tCORE\tinf"),
+    ("\tCORE\t8.7400\t2.3800", "\tCORE\t8.7400\tnan"),
 ])
 def test_garbled_figures_fail(tmp_path, old, new):
     path = changed_copy((CASE / "figures.tsv").read_text(), tmp_path, "figures.tsv", old, new)
@@ -54,7 +59,7 @@ def test_missing_figures_fail(tmp_path):
 
 
 def test_path_is_read():
-    path = report.read_path((CASE / "timing_ss_n40C_1v60.log").read_text())
+    path = report.read_path((CASE / "timing_ss_n40C_1v60.txt").read_text())
     assert (path["start"], path["end"], path["delay"]) == ("track[0]", "sum[3]", 7.0375)
     assert [stage["pin"] for stage in path["stages"]][:3] == ["track[0]", "slice_0__switch_mux/A0",
                                                              "slice_0__switch_mux/X"]
@@ -72,18 +77,33 @@ def test_path_is_read():
     ("             0.1479    0.0003    7.0375 v sum[3] (out)\n", ""),
     ("Found 16 unannotated drivers.", "Found 17 unannotated drivers."),
     ("Found 0 partially unannotated drivers.\n", ""),
+    ("   0.0070    0.1479    0.8311    7.0372 v slice_3__last_adder/SUM", 
+     "   0.0070    0.1479    0.8311    7.0374 v slice_3__last_adder/SUM"),
+    ("             0.1479    0.0003    7.0375 v sum[3] (out)", "             0.1479    0.0003    7.0374 v sum[3] (out)"),
+    ("             0.2528    0.0003    5.8169 ^ slice_2__middle_adder/CIN (umtess__famirror_1)\n", ""),
 ])
 def test_garbled_path_fails(old, new):
-    text = (CASE / "timing_ss_n40C_1v60.log").read_text()
+    text = (CASE / "timing_ss_n40C_1v60.txt").read_text()
     assert text.count(old) == 1, old
     with pytest.raises(report.Unreadable):
         report.read_path(text.replace(old, new))
 
 
+def test_path_times_may_differ_by_their_rounding_alone():
+    # 5.4099 + 0.0001 is printed as 5.4101, one step of 0.1 ps off; two steps fail.
+    text = (CASE / "timing_ss_n40C_1v60.txt").read_text()
+    line = "             0.1892    0.0001    5.4101 ^ slice_1__middle_adder/CIN (umtess__famirror_1)"
+    assert text.count(line) == 1
+    assert report.read_path(text)["stages"][5]["time"] == 5.4101
+    assert report.read_path(text.replace(line, line.replace("5.4101", "5.4100")))
+    with pytest.raises(report.Unreadable):
+        report.read_path(text.replace(line, line.replace("5.4101", "5.4102")))
+
+
 def test_route_log_takes_the_last_counts(tmp_path):
-    route = report.read_route_log(CASE / "route.log")
+    route = report.read_route_log(CASE / "route.txt")
     assert route == {"drc": 0, "antenna_nets": 0, "antenna_pins": 0}
-    text = (CASE / "route.log").read_text()
+    text = (CASE / "route.txt").read_text()
     path = changed_copy(text, tmp_path, "late.log", "Number of violations = 0.", "Number of violations = 3.")
     assert report.read_route_log(path)["drc"] == 3
     path = changed_copy(text, tmp_path, "early.log", "Number of violations = 4.", "Number of violations = 0.")
@@ -92,8 +112,8 @@ def test_route_log_takes_the_last_counts(tmp_path):
 
 @pytest.mark.parametrize("line", ["Number of violations", "ANT-0002", "ANT-0001"])
 def test_route_log_without_a_count_fails(tmp_path, line):
-    text = "".join(row for row in (CASE / "route.log").read_text().splitlines(True) if line not in row)
-    path = tmp_path / "route.log"
+    text = "".join(row for row in (CASE / "route.txt").read_text().splitlines(True) if line not in row)
+    path = tmp_path / "route.txt"
     path.write_text(text)
     with pytest.raises(report.Unreadable):
         report.read_route_log(path)

@@ -10,6 +10,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 TIMEOUT = 300  # seconds per OpenROAD or OpenSTA run, which normally takes one or two
 KINDS = {"CORE": "logic", "CORE_WELLTAP": "tap", "CORE_SPACER": "fill"}
+ROUNDING = 1.5e-4 + 1e-9  # ns, three values printed to 0.1 ps
 
 
 class Unreadable(Exception):
@@ -32,15 +33,17 @@ def read_figures(path):
         try:
             if fields[0] in ("die", "core") and len(fields) == 5 and fields[0] not in figures:
                 box = tuple(float(field) for field in fields[1:])
-                if not (box[2] > box[0] and box[3] > box[1]):
+                if not (all(map(math.isfinite, box)) and box[2] > box[0] and box[3] > box[1]):
                     raise ValueError
                 figures[fields[0]] = box
             elif fields[0] == "rows" and len(fields) == 2 and "rows" not in figures:
                 figures["rows"] = int(fields[1])
+                if figures["rows"] < 1:
+                    raise ValueError
             elif fields[0] == "instance" and len(fields) == 6 and fields[3] in KINDS \
                     and fields[1] not in figures["instances"]:
                 width, height = float(fields[4]), float(fields[5])
-                if not (width > 0 and height > 0):
+                if not (math.isfinite(width) and math.isfinite(height) and width > 0 and height > 0):
                     raise ValueError
                 figures["instances"][fields[1]] = (fields[2], KINDS[fields[3]], width * height)
             else:
@@ -98,9 +101,14 @@ def read_path(text):
         stages.append({"pin": pin, "cell": cell, "edge": "rise" if edge == "^" else "fall",
                        "cap": float(cap) if cap else None, "slew": float(slew),
                        "delay": float(delay), "time": float(time)})
+    # Each time is the last one plus the stage's delay; three roundings to 0.1 ps allow
+    # 0.15 ps between them. The last time is the arrival, printed from the same value.
     delay = float(arrival[0])
-    if not stages or not math.isfinite(delay) or delay <= 0 or abs(stages[-1]["time"] - delay) > 1e-4:
+    if not stages or not math.isfinite(delay) or delay <= 0 or stages[-1]["time"] != delay:
         raise Unreadable("the path's stages do not end at its arrival")
+    for before, after in zip(stages, stages[1:]):
+        if abs(after["time"] - before["time"] - after["delay"]) > ROUNDING:
+            raise Unreadable(f"the path's time at {after['pin']} is not the sum of its delays")
 
     counts = re.findall(r"^Found (\d+) (?:unannotated|partially unannotated) drivers\.$", text, re.M)
     if len(counts) != 2:

@@ -30,7 +30,7 @@ that holds the sky130A kit, which comes with the machine image (there, /opt/pdk)
 | command | what it does |
 |---|---|
 | `make` | draws every cell (`build/gds`), writes LEF (`build/lef`), extracts the cells with `signoff extract`, characterises them at the three corners (`build/liberty`), writes the Verilog with its specify block (`build/verilog`) and the area report (`runs/area_central.md`) |
-| `make routed` | places and routes the central block (`flow/central`) with OpenROAD-flow-scripts on a copy of the sky130hd platform with our site, cells and rails in `build/central`, then checks that it holds exactly its netlist's cells with no routing or antenna violation and times it in OpenSTA at the three corners (`build/central/report.md`; the committed run is `runs/central_routed.md`), and simulates the routed netlist in Icarus Verilog with the cells' models and the bench `flow/central/slice_tb.v`, which writes 20 configurations through the latches and compares 4232 vectors with its own model |
+| `make routed` | places and routes the central block (`flow/central`) with OpenROAD-flow-scripts on a copy of the sky130hd platform with our site, cells and rails in `build/central`, then checks that it holds exactly its netlist's cells with no routing or antenna violation and times it in OpenSTA at the three corners (`build/central/report.md`; the committed run is `runs/central_routed.md`), and simulates the routed netlist in Icarus Verilog with the cells' models and the bench `flow/central/slice_tb.v`, which writes 22 configurations through the latches and compares 4232 vectors with its own model |
 | `make check` | builds as `make` does, routes the central block, makes the test venv in `build/venv` with pytest, runs the tests and `make margin`, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
 | `make margin` | runs the switch mux margin deck at all 20 corners of the operating range (tt, ss, ff, fs, sf; -40 C, 100 C; 1.60 V, 1.95 V) on the extracted netlist and fails if X misses its rail at any, or if its rise or fall is above that corner's limit in `benches/mux4pass_margin_limits.toml`; part of `make check`, with the table in `build/mux4pass_margin.md` (the committed run is `runs/mux4pass_margin.md`). `MARGIN_NETLIST=FILE` runs another netlist of the cell |
 | `make pin-access` | writes the LEF and routes four of each row cell (mux stage, latch, switch mux, mirror adder), one in each orientation, with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
