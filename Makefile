@@ -100,7 +100,7 @@ $(ROUTED)/platform.stamp: $(wildcard flow/central/platform/*) $(ROUTED_LEF) $(LI
 	cp flow/central/platform/* $(ROUTED_PLATFORM)/
 	touch $@
 
-# The detailed router's result can depend on its thread count, so that is fixed too.
+# The thread count is fixed as well, at the count where the result was seen to repeat.
 $(ROUTED_RESULTS)/6_final.gds: $(ROUTED)/slice_netlist.v $(ROUTED)/platform.stamp \
                                $(wildcard flow/central/*.mk flow/central/*.sdc flow/central/*.tcl)
 	rm -rf $(ROUTED)/logs $(ROUTED)/objects $(ROUTED)/reports $(ROUTED)/results
