@@ -102,7 +102,7 @@ $(ROUTED)/platform.stamp: $(wildcard flow/central/platform/*) $(ROUTED_LEF) $(LI
 
 # The thread count is fixed as well, at the count where the result was seen to repeat.
 $(ROUTED_RESULTS)/6_final.gds: $(ROUTED)/slice_netlist.v $(ROUTED)/platform.stamp \
-                               $(wildcard flow/central/*.mk flow/central/*.sdc flow/central/*.tcl)
+                               flow/central/config.mk flow/central/constraint.sdc flow/central/keep_netlist.tcl
 	rm -rf $(ROUTED)/logs $(ROUTED)/objects $(ROUTED)/reports $(ROUTED)/results
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/central/config.mk) \
 	  FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(abspath $(ROUTED)) PLATFORM_DIR=$(abspath $(ROUTED_PLATFORM)) \

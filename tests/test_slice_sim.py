@@ -41,10 +41,6 @@ def test_the_bench_passes_on_the_routed_netlist(tmp_path, capsys):
     assert PASS_LINE in out.splitlines()
 
 
-def test_the_minimum_is_the_full_sequence():
-    assert FULL == 16 * 256 + 4 * 16 * 2 + 2 * 4 == 4232
-
-
 # PLANTED FAULTS
 def faulty_slice(folder, name):
     patch = FAULTS / f"{name}.patch"

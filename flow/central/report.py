@@ -141,11 +141,10 @@ def judge(figures, netlist, routed, paths, route, cells):
     masters = {master for master, _, _ in figures["instances"].values()}
     for master in sorted(masters - set(cells)):
         reasons.append(f"{master} is not a cell of the configuration")
-    logic = {name: master for name, (master, kind, _) in figures["instances"].items() if kind == "logic"}
     for cell in cells:
-        kinds = {kind for master, kind, _ in figures["instances"].values() if master == cell}
-        if not kinds:
+        if cell not in masters:
             reasons.append(f"{cell} is not used")
+    logic = {name: master for name, (master, kind, _) in figures["instances"].items() if kind == "logic"}
     if logic != {name: master for name, (master, _) in netlist.items()}:
         reasons.append("the placed logic instances are not exactly those of the netlist")
     if {name: master for name, (master, _) in routed.items()} != logic:
