@@ -149,3 +149,37 @@ def test_mux_jumper_fits_up_to_the_spacing_it_keeps_from_the_edge(tmp_path):
     assert CELLS["umtess__mux2tg_1"].draw(changed_table(tmp_path, "m1.2", 0.04))
     with pytest.raises(DrawError, match="right edge"):
         CELLS["umtess__mux2tg_1"].draw(changed_table(tmp_path, "m1.2", 0.045))
+
+
+# CONFIGURATION CELL
+
+def test_cfgsram_gates_have_the_schematic_widths():
+    d = CELLS["umtess__cfgsram_1"].draw(load_rules())
+    found = boxes_um(gates(d))
+    assert len(found) == 6
+    assert all(round(y1 - y0, 4) == 0.42 and round(x1 - x0, 4) == 0.15 for x0, y0, x1, y1 in found)
+
+
+def test_cfgsram_draws_the_widest_devices_of_its_sizing_study_in_six_sites():
+    from umtess.cells import cfgsram
+    d = cfgsram.draw(load_rules(), nmos_width=0.65, pmos_width=0.5)
+    assert d.sites == cfgsram.SITES
+
+
+def test_cfgsram_refuses_an_nmos_past_the_implant_band():
+    from umtess.cells import cfgsram
+    with pytest.raises(DrawError, match="NMOS too wide"):
+        cfgsram.draw(load_rules(), nmos_width=0.655)
+
+
+def test_cfgsram_needs_its_sixth_site(monkeypatch):
+    from umtess.cells import cfgsram
+    monkeypatch.setattr(cfgsram, "SITES", 5)
+    with pytest.raises(DrawError, match="needs 2.660 um, more than 5 sites"):
+        cfgsram.draw(load_rules())
+
+
+def test_cfgsram_pads_reach_the_psdm_band_at_licon_9(tmp_path):
+    CELLS["umtess__cfgsram_1"].draw(changed_table(tmp_path, "licon.9", 0.08))
+    with pytest.raises(DrawError, match="licon.9"):
+        CELLS["umtess__cfgsram_1"].draw(changed_table(tmp_path, "licon.9", 0.085))

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from umtess.cells import cfglatch, famirror, fill, mux2tg, mux4pass, tap
+from umtess.cells import cfglatch, cfgsram, famirror, fill, mux2tg, mux4pass, tap
 
 
 @dataclass(frozen=True)
@@ -30,6 +30,7 @@ CELLS = {
                       buffered=False),
     cfglatch.NAME: Cell(cfglatch.NAME, cfglatch.draw, cfglatch.PORTS, inputs=cfglatch.INPUTS,
                         outputs=cfglatch.OUTPUTS, latch=cfglatch.LATCH),
+    cfgsram.NAME: Cell(cfgsram.NAME, cfgsram.draw, cfgsram.PORTS, inputs=cfgsram.INPUTS, outputs=cfgsram.OUTPUTS, legal=cfgsram.LEGAL, latch=cfgsram.LATCH),
     mux4pass.NAME: Cell(mux4pass.NAME, mux4pass.draw, mux4pass.PORTS, inputs=mux4pass.INPUTS,
                         outputs=mux4pass.OUTPUTS, legal=mux4pass.LEGAL,
                         settle_ns=mux4pass.SETTLE_NS, opposite_sides=True),
