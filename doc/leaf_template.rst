@@ -212,6 +212,71 @@ what is drawn.
 STORE is labelled in the top cell, so the benches probe ``xdut.store`` on the
 extracted netlist as well as on the schematic.
 
+Configuration cell
+------------------
+
+``umtess__cfgsram_1`` is the plan's six-transistor configuration cell for gate loads:
+two cross-coupled inverters hold Q and Q_N, and two NMOS access devices join D to Q
+and D_N to Q_N while GATE is high. D and D_N are a legal pair, ``D ^ D_N``. The cell
+is six sites wide (2.76 x 2.38 um, 6.5688 um2), beside 9.8532 um2 for the ten-transistor
+latch and 15.0144 um2 for ``sky130_fd_sc_hd__dlxtp_1`` (``runs/area_central.md``).
+
+The NMOS row is one diffusion and the PMOS row sits on its two inner gate columns::
+
+    D [GATE] Q [Q_N] VGND [Q] Q_N [GATE] D_N
+             Q [Q_N] VPWR [Q] Q_N
+
+Q and Q_N each join their NMOS and PMOS contacts with a straight li1 strap. Between
+the diffusions there is one row of poly pads at y = 1.18 um: the two GATE pads
+outside the straps, and the pads of the two inner gates between them. Q_N reaches
+its pad along an li1 run under the pad row (0.675 to 0.845 um), and Q reaches its
+pad along a run over it (1.435 to 1.605 um), so the two cross-coupling links pass
+each other without a crossing. The straps close the band to li1, so GATE joins its
+two pads on met1 along the track at 1.19 um. That met1 is GATE's pin in the LEF, and
+the cell has no obstruction.
+
+The plan's budget counted five sites. The diffusion row alone needs 2.28 um, which
+five sites (2.30 um) hold, but the two inner pads need 0.48 um of poly pitch and each
+keeps li.3 from a strap, so the straps must lie 1.24 um apart, where one shared VGND
+contact puts them 0.86 um apart. The middle of the row is therefore stretched by
+0.38 um and the cell needs 2.66 um. Two rows of pads, which would let the pads sit
+above each other, need licon centres 0.34 um apart for the li1 between them. The band
+allows licon centres only from 0.93 um (licon.14 above a 0.42 um NMOS whose endcap
+keeps poly.2/2 from the cell edge) to 1.26 um (licon.9 below psdm at 1.455 um), which
+is 0.33 um. Moving a cross-coupling link to met1 does not help, because the pads
+still have to fit between the two straps. The cell is therefore one site wider than
+the estimate, and the tile's site budget is recomputed in ``doc/design_review.rst``.
+
+The spots that ``umtess/access.py`` chooses together are all on the met1 track at
+0.51 um, except GATE's, which is its met1 at 1.19 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - mcon at (um)
+     - met1 track
+   * - D
+     - 0.33, 0.51
+     - 0.51
+   * - D_N
+     - 2.43, 0.51
+     - 0.51
+   * - GATE
+     - 0.42, 1.19
+     - 1.19
+   * - Q
+     - 0.76, 0.51
+     - 0.51
+   * - Q_N
+     - 2.00, 0.51
+     - 0.51
+
+Every device is 0.42 um wide at 0.15 um length. The script draws NMOS up to 0.65 um
+and PMOS up to 0.5 um in the same six sites (``tests/test_draw.py``), and a copy drawn
+at those widths was clean in signoff's drc check when run by hand, so the sizing
+study's range costs no area.
+
 Switch mux
 ----------
 

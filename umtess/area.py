@@ -7,6 +7,7 @@ from pathlib import Path
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 PAIRS = (("umtess__mux2tg_1", "sky130_fd_sc_hd__mux2_1"),
          ("umtess__cfglatch_1", "sky130_fd_sc_hd__dlxtp_1"),
+         ("umtess__cfgsram_1", "sky130_fd_sc_hd__dlxtp_1"),
          ("umtess__mux4pass_1", "sky130_fd_sc_hd__mux4_2"),
          ("umtess__famirror_1", "sky130_fd_sc_hd__fa_1"))
 
@@ -66,6 +67,14 @@ def report(lef_dir="lef", kit=None):
               "The kit's dlxtp_1 buffers D and Q and drives Q from an output inverter, so its store",
               "never sees the load. The cfglatch_1 has ten transistors, and Q and Q_N are nodes of",
               "its storage loop; the read-disturb bench covers what that costs.",
+              "",
+              "The cfgsram_1 is written through two NMOS access devices from D and D_N, so it",
+              "needs no clocked feedback gate and no GATE inverter, and is 0.667 of the",
+              "cfglatch_1. D_N comes from one inverter for each data line, which five cells of a",
+              "tile share. Its Q and Q_N are the storage nodes themselves, so it drives MOS gates",
+              "only. One row of poly contacts between the diffusions holds its four gate pads,",
+              "but the two storage straps pass through that row as well, and each inner pad keeps",
+              "li1 spacing from a strap, so the cell is 6 sites and not the 5 of the estimate.",
               "",
               "The kit's mux4_2 inverts each data input, makes the complements of S0 and S1",
               "itself, switches through a transmission-gate tree and drives X from a two-finger",

@@ -7,4 +7,4 @@ set_input_delay 0 -clock virtual $user_inputs
 set_input_transition 0.1 [all_inputs]
 set_output_delay 0 -clock virtual [all_outputs]
 set_load 0.005 [all_outputs]
-set_false_path -from [get_ports {cfg_d[*] cfg_gate[*]}]
+set_false_path -from [get_ports {cfg_d[*] cfg_d_n[*] cfg_gate[*]}]

@@ -2,6 +2,7 @@
 `default_nettype none
 module umtess_central_slice (
     input  wire [5:0] cfg_d,
+    input  wire [5:4] cfg_d_n,
     input  wire [3:0] cfg_gate,
     input  wire [3:0] i0,
     input  wire [3:0] i0_n,
@@ -13,7 +14,8 @@ module umtess_central_slice (
     output wire       cout
 );
 
-  // The library has no inverter yet, so the LUT inputs arrive with their complements.
+  // The library has no inverter yet, so the LUT inputs and the select data arrive with their
+  // complements.
   wire [3:0] lut;
   wire [3:0] routed;
   wire [2:0] carry;
@@ -23,7 +25,8 @@ module umtess_central_slice (
     for (bit_index = 0; bit_index < 4; bit_index = bit_index + 1) begin : slice
 
       // CONFIGURATION
-      // Bits 0 to 3 are the LUT's truth table and bits 4 and 5 the switch mux select.
+      // Bits 0 to 3 are the LUT's truth table, in latches, and bits 4 and 5 the switch mux
+      // select, in configuration cells written from both data polarities.
       wire [5:0] q;
       wire [5:4] q_n;
       genvar cfg_index;
@@ -33,8 +36,9 @@ module umtess_central_slice (
         );
       end
       for (cfg_index = 4; cfg_index < 6; cfg_index = cfg_index + 1) begin : select_bit
-        umtess__cfglatch_1 latch (
-            .D(cfg_d[cfg_index]), .GATE(cfg_gate[bit_index]), .Q(q[cfg_index]), .Q_N(q_n[cfg_index])
+        umtess__cfgsram_1 cell (
+            .D(cfg_d[cfg_index]), .D_N(cfg_d_n[cfg_index]), .GATE(cfg_gate[bit_index]),
+            .Q(q[cfg_index]), .Q_N(q_n[cfg_index])
         );
       end
 

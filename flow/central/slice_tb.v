@@ -7,6 +7,7 @@ module slice_tb;
   localparam SHOWN = 10;   // mismatches printed in full
 
   reg  [5:0] cfg_d;
+  reg  [5:4] cfg_d_n;
   reg  [3:0] cfg_gate;
   reg  [3:0] i0, i1, track;
   reg        cin;
@@ -19,7 +20,7 @@ module slice_tb;
   integer table_index, inputs, selection, word, carry_in, propagate, bit_index;
 
   umtess_central_slice dut (
-      .cfg_d(cfg_d), .cfg_gate(cfg_gate), .i0(i0), .i0_n(~i0), .i1(i1), .i1_n(~i1),
+      .cfg_d(cfg_d), .cfg_d_n(cfg_d_n), .cfg_gate(cfg_gate), .i0(i0), .i0_n(~i0), .i1(i1), .i1_n(~i1),
       .track(track), .cin(cin), .sum(sum), .cout(cout)
   );
 
@@ -27,6 +28,7 @@ module slice_tb;
     checked = 0;
     mismatches = 0;
     cfg_d = 6'b0;
+    cfg_d_n = 2'b11;
     cfg_gate = 4'b0;
     i0 = 4'b0;
     i1 = 4'b0;
@@ -90,6 +92,7 @@ module slice_tb;
   task write_bit(input integer index, input [3:0] table_bits, input [1:0] track_select);
     begin
       cfg_d = {track_select, table_bits};
+      cfg_d_n = ~track_select;
       #STEP cfg_gate[index] = 1'b1;
       #STEP cfg_gate[index] = 1'b0;
       #STEP;
@@ -100,7 +103,10 @@ module slice_tb;
 
   // D is left at the complement of the last write, so a latch that is still open shows.
   task park;
-    cfg_d = ~cfg_d;
+    begin
+      cfg_d = ~cfg_d;
+      cfg_d_n = ~cfg_d_n;
+    end
   endtask
 
   // REFERENCE MODEL
