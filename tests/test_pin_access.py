@@ -14,7 +14,9 @@ MUX = "umtess__mux2tg_1"
 LATCH = "umtess__cfglatch_1"
 PASS = "umtess__mux4pass_1"
 ADDER = "umtess__famirror_1"
+SRAM = "umtess__cfgsram_1"
 PINS = {MUX: ("A0", "A1", "S", "S_N", "X"), LATCH: ("D", "GATE", "Q", "Q_N"),
+        SRAM: ("D", "D_N", "GATE", "Q", "Q_N"),
         PASS: ("A0", "A1", "A2", "A3", "S0", "S0_N", "S1", "S1_N", "X"), ADDER: ("A", "B", "CIN", "COUT", "SUM")}
 CELLS = (("u_mux", MUX, "R0"), ("u_mux_my", MUX, "MY"), ("u_latch", LATCH, "R0"), ("u_latch_mx", LATCH, "MX"))
 ORIENTATIONS = {"R0", "MY", "MX", "R180"}

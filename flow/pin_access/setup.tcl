@@ -2,7 +2,8 @@
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 read_lef $platform/lef/sky130_fd_sc_hd.tlef
 read_lef $::env(UMTESS_LEF)/umtess_site.lef
-foreach cell {umtess__tap_1 umtess__mux2tg_1 umtess__cfglatch_1 umtess__mux4pass_1 umtess__famirror_1} {
+foreach cell {umtess__tap_1 umtess__mux2tg_1 umtess__cfglatch_1 umtess__cfgsram_1 umtess__mux4pass_1
+              umtess__famirror_1} {
   read_lef $::env(UMTESS_LEF)/$cell.lef
 }
 
@@ -11,9 +12,9 @@ link_design umtess_pin_access
 set block [ord::get_db_block]
 
 # FLOORPLAN
-# Four rows of 50 sites, with 18 sites and three rows of room around them, so the
-# perimeter holds the 92 ports at the spacing place_pins keeps by default.
-initialize_floorplan -site umtess_7t -die_area {0 0 39.56 23.8} -core_area {8.28 7.14 31.28 16.66}
+# Four rows of 57 sites, with 18 sites and three rows of room around them, so the
+# perimeter holds the 112 ports at the spacing place_pins keeps by default.
+initialize_floorplan -site umtess_7t -die_area {0 0 42.78 23.8} -core_area {8.28 7.14 34.5 16.66}
 source $platform/make_tracks.tcl
 
 # PLACEMENT
@@ -32,6 +33,8 @@ foreach {name site row orientation} {
   u_latch      25 0 R0
   u_pass       34 0 R0
   u_tap_0_2    49 0 R0
+  u_sram       50 0 R0
+  u_tap_0_3    56 0 R0
   u_tap_1_0    0  1 MX
   u_pass_mx    1  1 MX
   u_latch_mx   16 1 MX
@@ -39,6 +42,8 @@ foreach {name site row orientation} {
   u_fa_mx      26 1 MX
   u_mux_mx     45 1 MX
   u_tap_1_2    49 1 MX
+  u_sram_mx    50 1 MX
+  u_tap_1_3    56 1 MX
   u_tap_2_0    0  2 R0
   u_fa_my      1  2 MY
   u_latch_my   20 2 MY
@@ -46,6 +51,8 @@ foreach {name site row orientation} {
   u_mux_my     30 2 MY
   u_pass_my    34 2 MY
   u_tap_2_2    49 2 R0
+  u_sram_my    50 2 MY
+  u_tap_2_3    56 2 R0
   u_tap_3_0    0  3 MX
   u_pass_r180  1  3 R180
   u_mux_r180   16 3 R180
@@ -53,6 +60,8 @@ foreach {name site row orientation} {
   u_latch_r180 21 3 R180
   u_fa_r180    30 3 R180
   u_tap_3_2    49 3 MX
+  u_sram_r180  50 3 R180
+  u_tap_3_3    56 3 MX
 } {
   set location [list [expr {$core_x + 0.46 * $site}] [expr {$core_y + 2.38 * $row}]]
   place_inst -name $name -location $location -orientation $orientation -status FIRM
