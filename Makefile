@@ -15,7 +15,7 @@ EXTRACTED := $(TIMED:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/liberty/central_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds lef liberty verilog area views pin-access routed margin test signoff check clean
+.PHONY: all gds lef liberty verilog area views pin-access routed margin storage test signoff check clean
 
 all: gds lef liberty verilog area
 
@@ -121,6 +121,16 @@ margin: $(EXTRACTED)
 	$(PYTHON) benches/mux4pass_margin.py --jobs $(MARGIN_JOBS) --report build/mux4pass_margin.md \
 	  $(if $(MARGIN_NETLIST),--netlist $(MARGIN_NETLIST))
 
+# CONFIGURATION CELL STORAGE
+# The write, retention, disturb and power-up decks of the configuration cell at all
+# 20 corners of the operating range on the extracted netlists of the cell and the
+# switch mux, judged against the limits of their rows in signoff/central.toml.
+STORAGE_JOBS ?= 2
+
+storage: $(GDS) $(EXTRACTED)
+	signoff extract $(CONFIG) umtess__cfgsram_1
+	$(PYTHON) benches/cfgsram_storage.py --jobs $(STORAGE_JOBS) --report build/cfgsram_storage.md
+
 # TESTS AND SIGN-OFF
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -133,7 +143,7 @@ test: $(VENV)/bin/pytest $(GDS) $(EXTRACTED) routed
 signoff: all routed
 	signoff run $(CONFIG)
 
-check: all routed test margin
+check: all routed test margin storage
 	signoff run $(CONFIG); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -161,6 +161,23 @@ def run_deck(name, corner, netlist, pdk_root, folder, sized):
         return None, str(error)
 
 
+def widths(path):
+    """{role: width} of a netlist of the cell, each role's devices all of one width."""
+    found = {name: set() for name in ROLES}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        match = re.search(r"\bw=([0-9.eE+-]+)", line)
+        if not match:
+            raise SizingError(f"{path}: device {words[0]} has no width")
+        found[role(words)].add(round(float(match.group(1)), 4))
+    for name, values in found.items():
+        if len(values) != 1:
+            raise SizingError(f"{path}: {name} devices of widths {sorted(values)}, not one")
+    return {name: values.pop() for name, values in found.items()}
+
+
 def combined_netlist(folder, cell_text, mux_text):
     path = Path(folder) / "netlist.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -234,6 +251,10 @@ def summary(variant, merged, errors):
             "fall": worst(merged, "write.write_fall_ps")}
 
 
+def device_width(variant):
+    return 2 * sum(variant[kind] for kind in ROLES)
+
+
 def choose(summaries):
     """The qualifying variant with the least GATE plus D capacitance (to 0.01 fF), then
     the one whose PMOS fits the 6 sites, then the greatest least hold margin."""
@@ -246,6 +267,14 @@ def choose(summaries):
 
 
 # REPORT
+def data_line():
+    """The write deck's data line capacitance, as written there."""
+    match = re.search(r"^\.param cline=(\d+)f$", (BENCHES / "cfgsram_write.sp").read_text(), re.M)
+    if not match:
+        raise SizingError("the write deck has no '.param cline=NNNf' line")
+    return f"{match.group(1)} fF"
+
+
 def number(found, form, unit=""):
     if found is None:
         return "missing"
@@ -262,7 +291,7 @@ def report(summaries, pick, command, seconds, extracted=None):
              "The decks are the storage benches of the central configuration, run once for "
              "each variant after an alterparam of its widths:", "",
              "- `benches/cfgsram_write.sp`: seven writes, GATE edges of 1 ns, D and D_N each "
-             "from an inv_1 through the data line. The write time is GATE at half supply to "
+             f"from an inv_1 through the {data_line()} of a 32-row data line. The write time is GATE at half supply to "
              "the later of Q and Q_N there, the worst of the writes that change the value.",
              f"- `benches/cfgsram_retention.sp` with its hold shortened to {float(HOLD) * 1e6:g} us: "
              "flips of a stored 0 and 1 with GATE low and both data lines at the other levels.",
@@ -277,7 +306,8 @@ def report(summaries, pick, command, seconds, extracted=None):
              "corners. Among those, the pick has the least GATE plus D capacitance, its worst "
              "corner, compared to 0.01 fF. Then comes area: the 6-site layout holds NMOS up "
              f"to 0.65 um and PMOS up to {PULL_UP_IN_SITES} um, so a 0.55 um PMOS needs a "
-             "wider cell. Variants still equal are taken by the greater least hold margin.",
+             "wider cell. Variants still equal differ in no capacitance or area of the cell, "
+             "so the one with the greatest least hold margin is taken.",
              ""]
     if pick is None:
         lines += ["No variant qualifies.", ""]
@@ -288,6 +318,17 @@ def report(summaries, pick, command, seconds, extracted=None):
                   f"of {pick['margin'][1]:.0f} mV ({pick['margin'][0]}), and writes within "
                   f"{pick['rise'][1]:.0f} ps rising ({pick['rise'][0]}) and "
                   f"{pick['fall'][1]:.0f} ps falling ({pick['fall'][0]}).", ""]
+        equal = [entry for entry in summaries if entry["qualifies"]
+                 and round(entry["load"], 2) == round(pick["load"], 2)
+                 and fits(entry["variant"]) == fits(variant)]
+        smallest = min(equal, key=lambda entry: device_width(entry["variant"]))
+        if smallest is not pick:
+            lines += [f"Of the variants equal to it in capacitance and cell area, "
+                      f"{label(smallest['variant'])} um has the narrowest devices; it holds "
+                      f"with {smallest['margin'][1]:.0f} mV ({smallest['margin'][0]}), "
+                      f"{pick['margin'][1] - smallest['margin'][1]:.0f} mV less than the pick, "
+                      f"and writes within {max(smallest['rise'][1], smallest['fall'][1]):.0f} ps.",
+                      ""]
     lines += ["| access NMOS (um) | pull-down NMOS (um) | pull-up PMOS (um) | corners failing "
               "| worst write 0 to 1 (ps) | worst write 1 to 0 (ps) | least hold margin (mV) "
               "| GATE (fF) | D (fF) | GATE + D (fF) | fits 6 sites | qualifies |",
@@ -315,7 +356,7 @@ def report(summaries, pick, command, seconds, extracted=None):
             lines.append(f"- {label(entry['variant'])}: {where or errors}")
         lines.append("")
     if pick is not None:
-        lines += corner_table(f"## The pick at every corner", pick["merged"])
+        lines += corner_table("## The pick at every corner", pick["merged"])
     if extracted is not None:
         lines += corner_table("## The pick on the extracted cell", extracted["merged"],
                               extracted["text"])
@@ -378,6 +419,8 @@ def main(argv=None):
             for path in (EXTRACTED, MUX_EXTRACTED):
                 if not path.is_file():
                     raise SizingError(f"there is no netlist {path}")
+            if pick is None or widths(EXTRACTED) != pick["variant"]:
+                raise SizingError(f"{EXTRACTED} has widths {widths(EXTRACTED)}, not the pick's")
             netlist = combined_netlist(arguments.folder / "extracted", EXTRACTED.read_text(),
                                        MUX_EXTRACTED.read_text())
             results = run_study(netlist, pdk_root, arguments.folder / "extracted",

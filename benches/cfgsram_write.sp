@@ -1,5 +1,6 @@
 cfgsram_write: seven writes with 1 ns GATE edges, from a stored 1: 1 to 0, 0 to 1, 1 to 0, 0 to 0, 0 to 1, 1 to 1, 1 to 0
 
+* 32-ROW DATA LINE, ESTIMATED IN THE ROWS OF SIGNOFF/CENTRAL.TOML
 .param cline=300f
 
 * SUPPLIES
