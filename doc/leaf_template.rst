@@ -272,10 +272,15 @@ The spots that ``umtess/access.py`` chooses together are all on the met1 track a
      - 2.00, 0.51
      - 0.51
 
-Every device is 0.42 um wide at 0.15 um length. The script draws NMOS up to 0.65 um
-and PMOS up to 0.5 um in the same six sites (``tests/test_draw.py``), and a copy drawn
-at those widths was clean in signoff's drc check when run by hand, so the sizing
-study's range costs no area.
+The widths come from the sizing study (``benches/cfgsram_sizing.py``, report in
+``runs/cfgsram_sizing.md``): 0.42 um access devices, 0.65 um pull-downs and 0.42 um
+pull-ups, all at 0.15 um length. The NMOS diffusion therefore steps from 0.42 to
+0.65 um between an access gate and its pull-down. The step keeps poly.7 (0.25 um)
+from the pull-down gate and poly.4 from the access gate's endcap, so the two pull-down
+gates sit 0.045 um closer to the middle than a shared contact would put them; the
+width of the cell does not change. The script also draws every NMOS at 0.65 um and the
+PMOS at 0.5 um in the same six sites (``tests/test_draw.py``), and a copy drawn so was
+clean in signoff's drc check when run by hand.
 
 Switch mux
 ----------

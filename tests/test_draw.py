@@ -156,20 +156,21 @@ def test_mux_jumper_fits_up_to_the_spacing_it_keeps_from_the_edge(tmp_path):
 def test_cfgsram_gates_have_the_schematic_widths():
     d = CELLS["umtess__cfgsram_1"].draw(load_rules())
     found = boxes_um(gates(d))
-    assert len(found) == 6
-    assert all(round(y1 - y0, 4) == 0.42 and round(x1 - x0, 4) == 0.15 for x0, y0, x1, y1 in found)
+    assert all(round(x1 - x0, 4) == 0.15 for x0, y0, x1, y1 in found)
+    widths = sorted(round(y1 - y0, 4) for x0, y0, x1, y1 in found)
+    assert widths == [0.42, 0.42, 0.42, 0.42, 0.65, 0.65]
 
 
 def test_cfgsram_draws_the_widest_devices_of_its_sizing_study_in_six_sites():
     from umtess.cells import cfgsram
-    d = cfgsram.draw(load_rules(), nmos_width=0.65, pmos_width=0.5)
+    d = cfgsram.draw(load_rules(), access_width=0.65, pull_down_width=0.65, pull_up_width=0.5)
     assert d.sites == cfgsram.SITES
 
 
 def test_cfgsram_refuses_an_nmos_past_the_implant_band():
     from umtess.cells import cfgsram
     with pytest.raises(DrawError, match="NMOS too wide"):
-        cfgsram.draw(load_rules(), nmos_width=0.655)
+        cfgsram.draw(load_rules(), pull_down_width=0.655)
 
 
 def test_cfgsram_needs_its_sixth_site(monkeypatch):

@@ -10,20 +10,22 @@ OUTPUTS = {"Q": "IQ", "Q_N": "IQN"}
 LATCH = {"enable": "GATE", "data_in": "D", "data_in_n": "D_N"}
 LEGAL = "D ^ D_N"
 
-# DEVICE WIDTHS (um), as in the schematic
-NMOS_WIDTH = 0.42       # access and pull-down devices share one diffusion
-PMOS_WIDTH = 0.42
+# DEVICE WIDTHS (um), as in the schematic and chosen by benches/cfgsram_sizing.py
+ACCESS_WIDTH = 0.42
+PULL_DOWN_WIDTH = 0.65
+PULL_UP_WIDTH = 0.42
 
 # The NMOS row runs D [GATE] Q [Q_N] VGND [Q] Q_N [GATE] D_N and the PMOS row
 # Q [Q_N] VPWR [Q] Q_N on the same two inner gate columns. Q and Q_N join their
 # contacts by straight li1 straps, and each reaches the other inverter's gate through
 # a pad between the straps: Q_N on a run under the pads, Q on a run over them. The two
 # pads need 0.48 um of their own and each must clear a strap, so the middle of the
-# row is stretched by 0.30 um and the cell is 6 sites, not 5. GATE joins its two pads
+# row is stretched by 0.38 um and the cell is 6 sites, not 5. GATE joins its two pads
 # on met1, because the straps close the band to li1.
 
 
-def draw(rules, layout=None, nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
+def draw(rules, layout=None, access_width=ACCESS_WIDTH, pull_down_width=PULL_DOWN_WIDTH,
+         pull_up_width=PULL_UP_WIDTH):
     r = rules
     t = rules.template
     d = Drawing(rules, NAME, SITES, layout)
@@ -45,14 +47,16 @@ def draw(rules, layout=None, nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
     rail_li = t.rail_li1_width / 2
     landing_wide = half + r["m1.5"]
     landing_narrow = half + r["m1.4"]
-    if nmos_width < r["difftap.2"] or pmos_width < r["difftap.2"]:
+    if min(access_width, pull_down_width, pull_up_width) < r["difftap.2"]:
         raise DrawError(f"{NAME}: channel width below difftap.2")
+    nmos_width = max(access_width, pull_down_width)
+    pmos_width = pull_up_width
 
     # HEIGHTS
     n_y0 = poly_space / 2 + endcap
     n_top = r.snap(n_y0 + nmos_width)
     n_contact = max(rail_li + li_space + long_li, n_y0 + r["licon.5a"] + half)
-    if n_contact + half + r["licon.5a"] > n_top + 1e-9:
+    if n_contact + half + r["licon.5a"] > n_y0 + min(access_width, pull_down_width) + 1e-9:
         raise DrawError(f"{NAME}: NMOS contacts do not fit the diffusion")
     if n_top + r["psd.5a"] > t.nsdm_top + 1e-9 or n_top + r["difftap.9"] > t.nwell_bottom + 1e-9:
         raise DrawError(f"{NAME}: NMOS too wide for the template")
@@ -86,11 +90,16 @@ def draw(rules, layout=None, nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
     x_d = 0.0
     x_gate1 = x_d + step
     x_q = x_gate1 + step
-    x_qn_gate = x_q + step                            # pull-down of Q, pull-up of Q
+    # Where the pull-downs are wider than the access devices, their gates move in far
+    # enough for the width step to keep poly.7 from them and poly.4 from the access poly.
+    inner = step
+    if pull_down_width > access_width + 1e-9:
+        inner = max(step, length + r["poly.4"] + r["poly.7"] - step)
+    x_qn_gate = x_q + inner                           # pull-down of Q, pull-up of Q
     x_qn_pad = x_q + half + li_space + long_li        # its pad's li1 spreads sideways
     x_q_pad = x_qn_pad + max(2 * pad_wide + poly_space, long_li + li_space + half)
     x_qn = x_q_pad + half + li_space + half
-    x_q_gate = x_qn - step
+    x_q_gate = x_qn - inner
     if x_q_gate - x_qn_gate < 2 * step - 1e-9:
         raise DrawError(f"{NAME}: no room for the VGND contact between the inner gates")
     x_gate2 = x_qn + step
@@ -111,7 +120,14 @@ def draw(rules, layout=None, nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
         return round(value + shift, 6)
 
     # DIFFUSION
-    d.rect("diff", x(x_d - diff_end), n_y0, x(x_dn + diff_end), n_top)
+    # The NMOS row steps between the access and the pull-down widths poly.7 before each
+    # pull-down gate, so that its full width reaches that far past the gate.
+    step_left = x_qn_gate - length / 2 - r["poly.7"]
+    step_right = x_q_gate + length / 2 + r["poly.7"]
+    if step_left < x_gate1 + length / 2 - 1e-9 or step_right > x_gate2 - length / 2 + 1e-9:
+        raise DrawError(f"{NAME}: the NMOS width step falls on an access gate")
+    d.rect("diff", x(x_d - diff_end), n_y0, x(x_dn + diff_end), r.snap(n_y0 + access_width))
+    d.rect("diff", x(step_left), n_y0, x(step_right), r.snap(n_y0 + pull_down_width))
     d.rect("diff", x(x_q - diff_end), p_y0, x(x_qn + diff_end), p_top)
 
     # GATES
