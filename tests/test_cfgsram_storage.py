@@ -12,16 +12,16 @@ import cfgsram_storage as bench             # noqa: E402
 HERE = CASES / "cfgsram_storage"
 OUTPUTS = {deck: (HERE / f"{deck}.out").read_text() for deck in bench.FIGURES}
 READ = {
-    "write.errors": 0, "write.write_rise_ps": 540.1, "write.write_fall_ps": 540.1,
-    "write.write_time_ps": 540.1,
-    "retention.excursion_zero_mv": 4.93, "retention.excursion_one_mv": 4.944,
-    "retention.excursion_mv": 4.944, "retention.flips": 0,
-    "disturb.switch_q_mv": 740.989, "disturb.switch_qn_mv": 740.989,
-    "disturb.margin_mv": 644.358, "disturb.excursion_mv": 214.653, "disturb.flips": 0,
-    "powerup.q_end_mv": 1600, "powerup.qn_end_mv": -0.005117928, "powerup.invalid": 0,
+    "write.errors": 0, "write.write_rise_ps": 556.0, "write.write_fall_ps": 556.0,
+    "write.write_time_ps": 556.0,
+    "retention.excursion_zero_mv": 4.801, "retention.excursion_one_mv": 4.813,
+    "retention.excursion_mv": 4.813, "retention.flips": 0,
+    "disturb.switch_q_mv": 705.777, "disturb.switch_qn_mv": 705.777,
+    "disturb.margin_mv": 669.16688, "disturb.excursion_mv": 200.618, "disturb.flips": 0,
+    "powerup.q_end_mv": 1600.001, "powerup.qn_end_mv": -0.003468441, "powerup.invalid": 0,
 }
-LINES = {"write.write_time_ps": "write_time_ps = 5.4010000000e+02",
-         "disturb.margin_mv": "margin_mv = 6.4435800000e+02"}
+LINES = {"write.write_time_ps": "write_time_ps = 5.5600000000e+02",
+         "disturb.margin_mv": "margin_mv = 6.6916688000e+02"}
 
 
 def replaced(deck, old, new):
@@ -180,12 +180,12 @@ def test_all_corners_pass(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("deck, old, new", [
     ("write", "errors = 0.0000000000e+00", "errors = 1"),
-    ("write", "write_time_ps = 5.4010000000e+02", "write_time_ps = 1000.01"),
-    ("write", "write_time_ps = 5.4010000000e+02\n", ""),
+    ("write", "write_time_ps = 5.5600000000e+02", "write_time_ps = 1000.01"),
+    ("write", "write_time_ps = 5.5600000000e+02\n", ""),
     ("retention", "flips = 0.0000000000e+00", "flips = 1"),
-    ("retention", "excursion_mv = 4.9440000000e+00", "excursion_mv = 100.01"),
-    ("disturb", "margin_mv = 6.4435800000e+02", "margin_mv = 299.99"),
-    ("disturb", "margin_mv = 6.4435800000e+02", "margin_mv = 644 mV"),
+    ("retention", "excursion_mv = 4.8130000000e+00", "excursion_mv = 100.01"),
+    ("disturb", "margin_mv = 6.6916688000e+02", "margin_mv = 299.99"),
+    ("disturb", "margin_mv = 6.6916688000e+02", "margin_mv = 644 mV"),
     ("disturb", "flips = 0.0000000000e+00", "flips = 2"),
     ("powerup", "invalid = 0.0000000000e+00", "invalid = 1"),
     ("powerup", "invalid = 0.0000000000e+00", "invalid = nan"),
@@ -280,7 +280,7 @@ SCHEMATIC_TEXT = sizing.SCHEMATIC.read_text()
 def test_schematic_widths_become_one_parameter_for_each_role():
     text = sizing.parameterised()
     assert text.count("w={wa}") == 2 and text.count("w={wn}") == 2 and text.count("w={wp}") == 2
-    assert sizing.widths(sizing.SCHEMATIC) == {"access": 0.42, "pull_down": 0.42,
+    assert sizing.widths(sizing.SCHEMATIC) == {"access": 0.42, "pull_down": 0.65,
                                                "pull_up": 0.42}
 
 
@@ -289,8 +289,8 @@ def test_a_cell_netlist_with_an_unknown_device_or_mixed_widths_fails(tmp_path):
     path.write_text(SCHEMATIC_TEXT.replace("XN1 Q Q_N VGND", "XN1 Q D VGND"))
     with pytest.raises(sizing.SizingError, match="no known role"):
         sizing.parameterised(path)
-    path.write_text(SCHEMATIC_TEXT.replace("XN1 Q Q_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42",
-                                           "XN1 Q Q_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65"))
+    path.write_text(SCHEMATIC_TEXT.replace("XN1 Q Q_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65",
+                                           "XN1 Q Q_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.5"))
     with pytest.raises(sizing.SizingError, match="pull_down devices of widths"):
         sizing.widths(path)
 
@@ -354,3 +354,38 @@ def test_a_failure_at_any_corner_disqualifies():
                    {"disturb.margin_mv": 0}):
         assert sizing.failures(dict(good, **change))
     assert sizing.failures(None) == ["no figures"]
+
+
+# THE EXTRACTED CELL
+# One corner of make storage, and the same cell with its pull-up PMOS open: a stored 1
+# is then held by nothing, and leaks away in the 50 us hold.
+
+def extracted_or_fail():
+    netlists = [bench.EXTRACTED, bench.MUX_EXTRACTED]
+    for path in netlists:
+        assert path.is_file(), f"{path} is missing; make storage builds it"
+    return netlists
+
+
+def test_the_extracted_cell_passes_at_a_configuration_corner(tmp_path):
+    corner = next(c for c in bench.margin.corners() if c["name"] == "ss_100C_1v60")
+    decks = {deck: (bench.BENCHES / f"cfgsram_{deck}.sp").read_text() for deck in bench.FIGURES}
+    result = bench.run_corner(corner, decks, extracted_or_fail(), bench.os.environ["PDK_ROOT"],
+                              tmp_path)
+    assert result["reasons"] == []
+    assert set(result["figures"]) >= set(bench.LIMITS)
+
+
+def test_an_open_pull_up_fails_retention(tmp_path):
+    cell, mux = extracted_or_fail()
+    lines = cell.read_text().splitlines()
+    pull_ups = [line for line in lines if line.startswith("X") and "pfet" in line]
+    assert len(pull_ups) == 2
+    broken = tmp_path / "open_pull_up.spice"
+    broken.write_text("\n".join(line for line in lines if line not in pull_ups) + "\n")
+    corner = next(c for c in bench.margin.corners() if c["name"] == "ss_100C_1v60")
+    decks = {"retention": (bench.BENCHES / "cfgsram_retention.sp").read_text()}
+    result = bench.run_corner(corner, decks, [broken, mux], bench.os.environ["PDK_ROOT"],
+                              tmp_path)
+    failing = {reason.split()[0] for reason in result["reasons"]}
+    assert "retention.excursion_mv" in failing
