@@ -3,8 +3,8 @@
 PYTHON ?= python3
 CONFIG := signoff/central.toml
 CELLS := umtess__tap_1 umtess__fill_1 umtess__fill_2 umtess__mux2tg_1 umtess__cfglatch_1 \
-         umtess__mux4pass_1 umtess__famirror_1
-TIMED := umtess__mux2tg_1 umtess__cfglatch_1 umtess__mux4pass_1 umtess__famirror_1
+         umtess__cfgsram_1 umtess__mux4pass_1 umtess__famirror_1
+TIMED := umtess__mux2tg_1 umtess__cfglatch_1 umtess__cfgsram_1 umtess__mux4pass_1 umtess__famirror_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60
 SOURCES := $(wildcard umtess/*.py umtess/cells/*.py) rules/sky130.toml
 VENV := build/venv
