@@ -36,7 +36,7 @@ module umtess_central_slice (
         );
       end
       for (cfg_index = 4; cfg_index < 6; cfg_index = cfg_index + 1) begin : select_bit
-        umtess__cfgsram_1 cell (
+        umtess__cfgsram_1 store (
             .D(cfg_d[cfg_index]), .D_N(cfg_d_n[cfg_index]), .GATE(cfg_gate[bit_index]),
             .Q(q[cfg_index]), .Q_N(q_n[cfg_index])
         );
