@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from umtess import liberty
-from umtess.characterise import config, core, measure, ngspice
+from umtess.characterise import config, core, latch, measure, ngspice
 from umtess.characterise.logic import Logic, LogicError, evaluate
 
 HERE = CASES / "characterise"
@@ -518,3 +518,335 @@ def test_session_that_stops_fails(tmp_path):
     with ngspice.Session(RC, tmp_path, "rc") as session:
         with pytest.raises(ngspice.SimulationError, match="stopped"):
             session.command("quit")
+
+
+# DIFFERENTIAL LATCH
+# The configuration cell umtess__cfgsram_1 is written through D and D_N, which its
+# legal pair makes complements. Its drawing is not needed here.
+
+SRAM = "umtess__cfgsram_1"
+SRAM_INPUTS = ("D", "D_N", "GATE")
+SUPPLIES = {"VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0}
+
+
+@pytest.fixture
+def sram():
+    return latch.Latch(SRAM)
+
+
+def complementary(waves):
+    """Whether D_N's points are D's, at the same times, mirrored about half supply."""
+    d, d_n = waves["D"], waves["D_N"]
+    return [t for t, _ in d] == [t for t, _ in d_n] and \
+        all(a + b == pytest.approx(VDD) for (_, a), (_, b) in zip(d, d_n))
+
+
+def test_differential_latch_pins_and_levels(sram):
+    assert sram.inputs == SRAM_INPUTS and sram.data_pins == ("D", "D_N")
+    assert sram.states() == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+    assert [sram.level(pin, (1, 0, 0)) for pin in SRAM_INPUTS] == [1, 0, 0]
+    assert sram.after((0, 1, 0), "D_N") == sram.after((0, 1, 0), "D") == (1, 1, 1)
+    assert sram.after((1, 0, 0), "D_N") == (0, 0, 0)
+    assert (sram.edge((0, 1, 0), "D"), sram.edge((0, 1, 0), "D_N")) == ("rise", "fall")
+    assert sram.driver("D_N") == "D" and sram.driver("GATE") == "GATE"
+    assert sram.when((1, 0, 0)) == "D&!D_N&!GATE&!Q"
+    assert latch.Latch("umtess__cfglatch_1").when((1, 0, 0)) == "D&!GATE&!Q"
+
+
+def test_every_run_drives_d_n_as_the_complement_of_d(sram):
+    work = latch.plan(sram, VDD)
+    assert all(complementary(run.waves) for run in work.runs + work.leakage)
+    grid = len(core.TRANSITIONS) * len(core.LOADS)
+    assert sum(run.info["kind"] == "t" for run in work.runs) == 4 * grid
+    assert {tuple(run.info["pins"]) for run in work.runs} == {("D", "D_N"), ("GATE",)}
+    moving = [run for run in work.runs if run.info["pins"] == ["D", "D_N"]]
+    assert len(moving) == 2 * grid + 4 * len(core.TRANSITIONS) + 6
+
+
+def test_constraint_probes_drive_d_n_as_the_complement_of_d(sram):
+    probes = [latch.setup_probe(sram, VDD, "rise", 0.14, 0.01, 0.004, 0.1e-9),
+              latch.hold_probe(sram, VDD, "fall", 0.01, 1.5, 0.0005, -0.05e-9),
+              latch.pulse_probe(sram, VDD, 0, 0.14, 0.004, 0.2e-9)]
+    assert all(complementary(probe.waves) for probe in probes)
+    assert [v for _, v in probes[0].waves["D_N"]][:2] == [VDD, VDD]
+    assert probes[2].waves["D_N"][-1][1] == VDD
+
+
+def test_views_measure_each_member_of_the_pair_on_its_own_edge(sram):
+    run = next(run for run in latch.plan(sram, VDD).runs
+               if run.info["kind"] == "t" and run.info["state"] == (0, 1, 0))
+    d, d_n = latch.views(sram, run)
+    assert (d.info["pin"], d.info["edge"]) == ("D", "rise")
+    assert (d_n.info["pin"], d_n.info["edge"]) == ("D_N", "fall")
+    assert d.waves is d_n.waves is run.waves
+
+
+def edge_wave(run, d_n_late=0.0, q_end=VDD, charges=(0.0, 0.0)):
+    """A record of a D and D_N edge of `run` (D rising): D_N crosses half supply d_n_late
+    after D, Q rises 100 ps after D to q_end, and D and D_N take the given charges (C)."""
+    time = np.linspace(0, run.stop, 4001)
+    begin, ramp = run.info["begin"], core.ramp_time(0.06)
+    rising = np.clip((time - begin) / ramp, 0, 1)
+    late = np.clip((time - begin - d_n_late) / ramp, 0, 1)
+    q = np.clip((time - begin - ramp / 2 - 100e-12) / 20e-12 + 0.5, 0, 1) * q_end
+    wave = {"time": time, "v(d)": rising * VDD, "v(d_n)": (1 - late) * VDD,
+            "v(gate)": np.full_like(time, VDD), "v(q)": q, "v(q_n)": VDD - q}
+    window = (time > begin) & (time < begin + ramp)
+    for name in ("VPWR", "VPB", "VGND", "VNB", "GATE"):
+        wave[f"i(v{name.lower()})"] = np.zeros_like(time)
+    for name, charge in zip(("D", "D_N"), charges):
+        wave[f"i(v{name.lower()})"] = np.where(window, -charge / ramp, 0.0)
+    return wave
+
+
+def sram_run(sram, kind):
+    return next(run for run in latch.plan(sram, VDD).runs if run.info["kind"] == kind
+                and run.info["state"] == (0, 1, 0) and run.info["pins"] == ["D", "D_N"]
+                and run.info["i"] in (None, 2) and run.info["j"] in (None, 3))
+
+
+def test_delay_of_d_n_counts_from_its_own_crossing(sram):
+    d, d_n = latch.views(sram, sram_run(sram, "t"))
+    wave = edge_wave(d, d_n_late=20e-12)
+    early = latch.figures(d, wave, sram, VDD, SUPPLIES)
+    late = latch.figures(d_n, wave, sram, VDD, SUPPLIES)
+    assert early["delay Q"] == pytest.approx(100e-12, abs=1e-12)
+    assert late["delay Q"] == pytest.approx(80e-12, abs=1e-12)
+    assert early["energy"] == late["energy"]
+
+
+def test_capacitance_of_d_n_is_its_own_charge(sram):
+    d, d_n = latch.views(sram, sram_run(sram, "c"))
+    wave = edge_wave(d, charges=(2e-15 * VDD, -3e-15 * VDD))
+    assert latch.figures(d, wave, sram, VDD, SUPPLIES)["capacitance"] == pytest.approx(2e-15, rel=1e-3)
+    assert latch.figures(d_n, wave, sram, VDD, SUPPLIES)["capacitance"] == pytest.approx(3e-15, rel=1e-3)
+    wave = edge_wave(d, charges=(2e-15 * VDD, 3e-15 * VDD))
+    with pytest.raises(measure.MeasureError, match="D_N takes -3"):
+        latch.figures(d_n, wave, sram, VDD, SUPPLIES)
+
+
+@pytest.mark.parametrize("share, verdict", [(0.0099, True), (0.0101, False)])
+def test_output_level_after_a_d_n_edge_just_inside_and_just_outside(sram, share, verdict):
+    _, d_n = latch.views(sram, sram_run(sram, "t"))
+    wave = edge_wave(d_n, q_end=VDD * (1 - share))
+    if verdict:
+        assert latch.figures(d_n, wave, sram, VDD, SUPPLIES)["delay Q"] > 0
+    else:
+        with pytest.raises(measure.MeasureError, match="Q is .* V at the end, not 1.8 V"):
+            latch.figures(d_n, wave, sram, VDD, SUPPLIES)
+
+
+# DIFFERENTIAL LATCH ASSEMBLY
+
+SETUP_RISE = [[0.3 + i / 10 + j / 100 for j in range(3)] for i in range(3)]
+SETUP_FALL = [[0.5 + i / 10 + j / 100 for j in range(3)] for i in range(3)]
+HOLD_RISE = [[-0.2 + i / 10 + j / 100 for j in range(3)] for i in range(3)]
+HOLD_FALL = [[-0.1 + i / 10 + j / 100 for j in range(3)] for i in range(3)]
+
+
+def sram_cell(sram, monkeypatch, wide_state, drop=None):
+    """The assembled cell from figures for every view of every planned run: D takes
+    1 or 3 fF and D_N 2 or 4 fF, the more from `wide_state`; an edge where D rises
+    costs 1 fJ and one where it falls 5 fJ; views of `drop` are left out."""
+    monkeypatch.setattr(latch, "shell", lambda name: liberty.Cell(
+        name, 6.0, pg_pins=[liberty.PgPin("VGND", "primary_ground"),
+                            liberty.PgPin("VPWR", "primary_power")]))
+    results = []
+    for run in latch.plan(sram, VDD).runs:
+        for view in latch.views(sram, run):
+            if view.info["pin"] == drop:
+                continue
+            info = view.info
+            rises = sram.level("D", sram.after(info["state"], info["pin"])) == 1
+            figures = {"energy": 1e-15 if rises else 5e-15}
+            if info["kind"] == "t":
+                for output in sram.outputs:
+                    figures[f"delay {output}"] = (100 + info["j"]) * 1e-12
+                    figures[f"slew {output}"] = (30 + info["i"]) * 1e-12
+            if info["kind"] == "c":
+                wide = info["state"] == wide_state
+                figures["capacitance"] = {"D": 3e-15 if wide else 1e-15,
+                                          "D_N": 4e-15 if wide else 2e-15,
+                                          "GATE": 1e-15}[info["pin"]]
+            results.append((view, figures))
+    leakage = [(state, 1e-11) for state in sram.states()]
+    found = {("setup", "rise"): SETUP_RISE, ("setup", "fall"): SETUP_FALL,
+             ("hold", "rise"): HOLD_RISE, ("hold", "fall"): HOLD_FALL, "pulse": [0.66, 0.65, 0.45]}
+    return latch.assemble(SRAM, sram, VDD, results, leakage, found)
+
+
+@pytest.mark.parametrize("wide_state", [(0, 0, 0), (0, 1, 0), (1, 0, 0), (1, 1, 1)])
+def test_capacitance_of_each_member_is_its_greatest_over_states(sram, monkeypatch, wide_state):
+    built = sram_cell(sram, monkeypatch, wide_state)
+    d, d_n = built.pin("D"), built.pin("D_N")
+    # D rises and D_N falls only from D=0
+    assert d.rise_capacitance == pytest.approx(0.003 if wide_state[0] == 0 else 0.001)
+    assert d.fall_capacitance == pytest.approx(0.003 if wide_state[0] == 1 else 0.001)
+    assert d_n.rise_capacitance == pytest.approx(0.004 if wide_state[0] == 1 else 0.002)
+    assert d_n.fall_capacitance == pytest.approx(0.004 if wide_state[0] == 0 else 0.002)
+    assert (d.capacitance, d_n.capacitance) == (pytest.approx(0.003), pytest.approx(0.004))
+
+
+def table_values(rows):
+    return tuple(tuple(pytest.approx(value) for value in row) for row in rows)
+
+
+def test_d_n_takes_the_bounds_of_the_opposite_edge_of_d(sram, monkeypatch):
+    built = sram_cell(sram, monkeypatch, (0, 0, 0))
+    for pin, rise, fall in (("D", "RISE", "FALL"), ("D_N", "FALL", "RISE")):
+        setup, hold = built.pin(pin).timing
+        assert (setup.related_pin, setup.timing_type, setup.sense) == ("GATE", "setup_falling", None)
+        assert (hold.related_pin, hold.timing_type, hold.sense) == ("GATE", "hold_falling", None)
+        assert setup.tables["rise_constraint"].values == table_values(globals()[f"SETUP_{rise}"])
+        assert setup.tables["fall_constraint"].values == table_values(globals()[f"SETUP_{fall}"])
+        assert hold.tables["rise_constraint"].values == table_values(globals()[f"HOLD_{rise}"])
+        assert hold.tables["fall_constraint"].values == table_values(globals()[f"HOLD_{fall}"])
+
+
+def test_differential_latch_cell_has_the_kit_structure(sram, monkeypatch):
+    built = sram_cell(sram, monkeypatch, (0, 0, 0))
+    assert built.latch == liberty.Latch(("IQ", "IQN"), "GATE", "D")
+    assert [pin.name for pin in built.pins] == ["D", "D_N", "GATE", "Q", "Q_N"]
+    assert built.pin("GATE").clock and not built.pin("D_N").clock
+    assert [(t.related_pin, t.sense, t.timing_type) for t in built.pin("Q").timing] == \
+        [("D", "positive_unate", "combinational"), ("D_N", "negative_unate", "combinational"),
+         ("GATE", "non_unate", "rising_edge")]
+    assert [t.sense for t in built.pin("Q_N").timing] == \
+        ["negative_unate", "positive_unate", "non_unate"]
+    arcs = {t.related_pin: t.tables for t in built.pin("Q").timing}
+    assert arcs["D_N"]["cell_rise"].values[0][6] == pytest.approx(0.106)
+    assert [leak.when for leak in built.leakage][:2] == ["!D&D_N&!GATE&!Q", "!D&D_N&!GATE&Q"]
+    assert [p.when for p in built.pin("D_N").power] == ["!GATE"]
+    assert built.pin("GATE").power[0].when == "(!D&!Q) | (D&Q)"
+
+
+def test_internal_power_of_d_n_is_the_whole_edge(sram, monkeypatch):
+    built = sram_cell(sram, monkeypatch, (0, 0, 0))
+    d, d_n = built.pin("D").power[0], built.pin("D_N").power[0]
+    assert d.rise.values[0][0] == pytest.approx(0.001) and d.fall.values[0][0] == pytest.approx(0.005)
+    assert d_n.rise.values == d.fall.values and d_n.fall.values == d.rise.values
+    power = {p.related_pin: p for p in built.pin("Q").power}
+    assert power["D_N"].rise.values == power["D"].rise.values
+
+
+def test_differential_latch_without_figures_of_d_n_fails(sram, monkeypatch):
+    with pytest.raises(core.CharacteriseError, match="no value to take the worst of"):
+        sram_cell(sram, monkeypatch, (0, 0, 0), drop="D_N")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"latch": {"enable": "GATE", "data_in": "D"}}, r"inputs \('D', 'D_N', 'GATE'\) are not D and GATE"),
+    ({"latch": {"enable": "GATE", "data_in": "D", "data_n": "D_N"}}, "the latch names"),
+    ({"latch": {"data_in": "D", "data_in_n": "D_N"}}, "the latch names"),
+    ({"legal": None}, "legal None does not pair D and D_N alone"),
+    ({"legal": "D ^ GATE"}, r"legal 'D \^ GATE' does not pair D and D_N alone"),
+    ({"legal": "(D ^ D_N) & (GATE ^ D)"}, "does not pair D and D_N alone"),
+    ({"legal": "D | D_N"}, "is not a pair"),
+    ({"inputs": ("D", "GATE")}, r"inputs \('D', 'GATE'\) are not D, D_N and GATE"),
+])
+def test_garbled_differential_latch_is_refused(monkeypatch, changes, message):
+    from dataclasses import replace
+
+    from umtess.cells import CELLS
+    monkeypatch.setitem(CELLS, SRAM, replace(CELLS[SRAM], **changes))
+    with pytest.raises(core.CharacteriseError, match=message):
+        latch.Latch(SRAM)
+
+
+def test_single_latch_with_a_legal_pair_is_refused(monkeypatch):
+    from dataclasses import replace
+
+    from umtess.cells import CELLS
+    name = "umtess__cfglatch_1"
+    monkeypatch.setitem(CELLS, name, replace(CELLS[name], legal="D ^ GATE"))
+    with pytest.raises(core.CharacteriseError, match="does not pair D alone"):
+        latch.Latch(name)
+
+
+# DIFFERENTIAL LATCH CROSS-CHECK
+# The setup of D rising (so D_N falling) at the middle grid point, with Q and Q_N at
+# max_capacitance at tt, from the characteriser's bisection and push-out rule, and from
+# a plain deck that moves D and D_N together in fixed steps, read as in the cfglatch
+# cross-check of test_latch.py. The schematic stands in for the extraction. D alone
+# does not write the cell (with D_N held high, Q stays near 0.3 V at tt), so a probe
+# that left D_N out would find no bound.
+
+SRAM_SWEEP_PS = range(0, 401, 10)
+SRAM_FAR_PS = 2000
+SRAM_FALLS = 3e-9
+
+
+def sram_sweep_deck(models, netlist):
+    gate_ramp, data_ramp = 0.14e-9 / 0.6, 0.14e-9 / 0.6
+    load = latch.MAX_CAPACITANCE
+    lines = ["* setup of D rising with D_N falling, swept by hand",
+             f'.lib "{models}" tt',
+             f'.include "{netlist}"',
+             ".temp 25",
+             f"xdut d d_n gate q q_n vgnd vnb vpb vpwr {SRAM}",
+             "vvpwr vpwr 0 1.8", "vvpb vpb 0 1.8", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
+             f"vgate gate 0 pwl(0 1.8 {SRAM_FALLS - gate_ramp / 2} 1.8 {SRAM_FALLS + gate_ramp / 2} 0)",
+             "vd d 0 0", "vd_n d_n 0 1.8",
+             f"cq q 0 {load}p", f"cqn q_n 0 {load}p",
+             ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 trtol=1",
+             ".control", "set num_threads=1", "set wr_singlescale"]
+    for setup in (*SRAM_SWEEP_PS, SRAM_FAR_PS):
+        moves = SRAM_FALLS - setup * 1e-12
+        start, end = moves - data_ramp / 2, moves + data_ramp / 2
+        lines += [f"alter @vd[pwl] = [ 0 0 {start} 0 {end} 1.8 ]",
+                  f"alter @vd_n[pwl] = [ 0 1.8 {start} 1.8 {end} 0 ]",
+                  "tran 1p 8n 0 5p",
+                  f"wrdata sweep_{setup}.txt v(q) v(q_n)",
+                  "destroy all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def sram_swept(folder, setup):
+    """Q's and Q_N's final levels and half-supply crossings after D's, from one record."""
+    data = np.loadtxt(folder / f"sweep_{setup}.txt", ndmin=2)
+    time, q, q_n = data[:, 0], data[:, 1], data[:, 2]
+    moves = SRAM_FALLS - setup * 1e-12
+
+    def crossing(values, rising):
+        above = values > 0.5 * VDD if rising else values < 0.5 * VDD
+        index = np.flatnonzero(above & (time > moves - 0.2e-9))
+        if not len(index):
+            return math.inf
+        k = index[0]
+        return time[k - 1] + (0.5 * VDD - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
+
+    return q[-1], q_n[-1], crossing(q, True) - moves, crossing(q_n, False) - moves
+
+
+def test_differential_setup_against_a_hand_sweep(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    netlist = ROOT / "cdl" / f"{SRAM}.cdl"
+    models = config.models_file()
+    cell = latch.Latch(SRAM)
+
+    def bisected():
+        corner = config.Corner("tt_025C_1v80", "tt", VDD, 25, None)
+        with latch.prober_on(cell, netlist, models, corner, tmp_path / "bisect",
+                             "cross-check") as prober:
+            return latch.setup_bound(prober, "rise", 0.14, 0.14, latch.MAX_CAPACITANCE,
+                                     "cross-check")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        characterised = pool.submit(bisected)
+        swept = pool.submit(ngspice.run, sram_sweep_deck(models, netlist), tmp_path / "sweep",
+                            "sweep")
+        setup, _ = characterised.result(), swept.result()
+
+    _, _, q_far, q_n_far = sram_swept(tmp_path / "sweep", SRAM_FAR_PS)
+    assert 0 < q_far < 1e-9 and 0 < q_n_far < 1e-9, (q_far, q_n_far)
+    written = []
+    for ps in SRAM_SWEEP_PS:
+        q, q_n, q_delay, q_n_delay = sram_swept(tmp_path / "sweep", ps)
+        written.append(q > 0.9 * VDD and q_n < 0.1 * VDD
+                       and q_delay <= 1.1 * q_far and q_n_delay <= 1.1 * q_n_far)
+    assert not written[0] and written[-1], f"the sweep holds no bound: {written}"
+    first = next(ps for ps, ok in zip(SRAM_SWEEP_PS, written) if ok)
+    assert written == [ps >= first for ps in SRAM_SWEEP_PS]
+    assert first - 10 < setup * 1e3 <= first + 1, \
+        f"bisection gives {setup * 1e3:.1f} ps, the sweep first writes at {first} ps"

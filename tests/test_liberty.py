@@ -170,3 +170,64 @@ def test_garbled_latch_is_refused(tmp_path, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(liberty.LibertyError, match=message):
         liberty.read(path)
+
+
+# DIFFERENTIAL LATCH
+
+def differential_library():
+    """latch_library with D_N, whose setup rise_constraint is unlike any table of D."""
+    library = latch_library()
+    cell = library.cell("test_latch")
+    setup, hold = cell.pin("D").timing
+    rising = liberty.Table("constraint_3x3", TRANSITIONS, TRANSITIONS, [[0.5, 0.51, 0.52]] * 3)
+    inverse = liberty.Pin("D_N", "input", capacitance=0.0041, rise_capacitance=0.0026,
+                          fall_capacitance=0.0041,
+                          timing=[liberty.Timing("GATE", None,
+                                                 {"rise_constraint": rising,
+                                                  "fall_constraint": setup.tables["rise_constraint"]},
+                                                 timing_type="setup_falling"),
+                                  liberty.Timing("GATE", None, dict(hold.tables),
+                                                 timing_type="hold_falling")])
+    delay = liberty.Table("delay_3x3", TRANSITIONS, LOADS, [[0.2] * 3] * 3)
+    cell.pins.insert(1, inverse)
+    cell.pin("Q").timing.insert(1, liberty.Timing("D_N", "negative_unate",
+                                                  {kind: delay for kind in liberty.TABLE_KINDS}))
+    return library
+
+
+def test_differential_latch_reads_back(tmp_path):
+    path = tmp_path / "latch.lib"
+    liberty.write_file(differential_library(), path)
+    library = liberty.read(path)
+    cell = library.cell("test_latch")
+    assert cell.latch == liberty.Latch(("IQ", "IQN"), "GATE", "D")
+    assert [pin.name for pin in cell.pins] == ["D", "D_N", "GATE", "Q"]
+    inverse = cell.pin("D_N")
+    assert (inverse.capacitance, inverse.rise_capacitance, inverse.fall_capacitance) == \
+        (0.0041, 0.0026, 0.0041)
+    setup, hold = inverse.timing
+    assert (setup.timing_type, hold.timing_type) == ("setup_falling", "hold_falling")
+    assert setup.tables["rise_constraint"].values[0] == (0.5, 0.51, 0.52)
+    assert setup.tables["fall_constraint"].values[0] == (0.33, 0.34, 0.4)
+    assert hold.tables["rise_constraint"].values[1] == (0.0123, -0.037, -0.19)
+    assert sorted(liberty.arcs(library)) == [("test_latch", "Q", "D", None),
+                                             ("test_latch", "Q", "D_N", None),
+                                             ("test_latch", "Q", "GATE", None)]
+    assert [t.sense for t in cell.pin("Q").timing] == ["positive_unate", "negative_unate", "non_unate"]
+    assert sorted(liberty.constraints(library)) == [
+        ("test_latch", "D", "GATE", "hold_falling"), ("test_latch", "D", "GATE", "setup_falling"),
+        ("test_latch", "D_N", "GATE", "hold_falling"), ("test_latch", "D_N", "GATE", "setup_falling"),
+        ("test_latch", "GATE", "GATE", "min_pulse_width")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('data_in : "D" ;', 'data_in : "D_M" ;', "data_in D_M is no input pin"),
+    ('enable : "GATE" ;', 'enable : "Q" ;', "enable Q is no input pin"),
+])
+def test_latch_naming_no_input_is_refused(tmp_path, old, new, message):
+    text = liberty.write(differential_library())
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.read(path)

@@ -279,3 +279,173 @@ def test_report_power_stops_on_power_tables_by_input_net_transition(tmp_path):
     path = changed_copy(text, tmp_path, "old.lib", old, old.replace("input_transition_time", "input_net_transition"))
     with pytest.raises(ValueError, match="unsupported table axes"):
         power_run(path)
+
+
+# CONFIGURATION CELL
+# D_N is no data_in of the latch group, so OpenSTA times it as a plain setup and hold
+# against GATE falling, with the setup among the path lines instead of the time
+# borrowing lines, and its arcs to Q and Q_N as paths of their own.
+
+SRAM = "umtess__cfgsram_1"
+SRAM_ENDPOINT = "Endpoint: u_sram (positive level-sensitive latch clocked by gate)"
+SRAM_DATA = re.compile(r"^\s*\S+\s+\S+\s+([\^v])\s+u_sram/(D|D_N) \(" + SRAM + r"\)$", re.M)
+PATH_SETUP = re.compile(r"^\s*(\S+)\s+\S+\s+library setup time$", re.M)
+
+
+def sram_run(liberty_path):
+    """OpenSTA on the configuration cell case with one Liberty; its report, which must
+    hold no warning or error."""
+    assert shutil.which("sta"), "sta is not on PATH"
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "sram_setup.tcl")],
+                          cwd=ROOT, env=dict(os.environ, UMTESS_LIBERTY=str(liberty_path)),
+                          capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    return done.stdout
+
+
+def sram_checks(report):
+    """(pin, path type, edge, limit) of each path that report_checks printed into the
+    cell; a setup is printed negated, among the time borrowing or the path lines."""
+    paths = [path for path in report.split("Startpoint: ")[1:] if SRAM_ENDPOINT in path]
+    if not paths:
+        raise ValueError(f"no path into u_sram in:\n{report}")
+    found = []
+    for path in paths:
+        kind = re.search(r"^Path Type: (max|min)$", path, re.M)
+        data = SRAM_DATA.findall(path)
+        if not kind or len(data) != 1:
+            raise ValueError(f"unread path:\n{path}")
+        limits = (SETUP.findall(path) + PATH_SETUP.findall(path) if kind.group(1) == "max"
+                  else HOLD.findall(path))
+        if len(limits) != 1:
+            raise ValueError(f"{len(limits)} limits in:\n{path}")
+        value = float(limits[0])
+        if not math.isfinite(value):
+            raise ValueError(f"limit is {value} in:\n{path}")
+        found.append((data[0][1], kind.group(1), "rise" if data[0][0] == "^" else "fall",
+                      -value if kind.group(1) == "max" else value))
+    return found
+
+
+def sram_stage(report, output):
+    """Delay and edges (input, output) of u_sram on the path from d_n to `output`."""
+    paths = [path for path in report.split("Startpoint: ")[1:]
+             if path.startswith("d_n (input port") and f"Endpoint: {output.lower()} (output port" in path]
+    if len(paths) != 1:
+        raise ValueError(f"{len(paths)} paths from d_n to {output.lower()} in:\n{report}")
+    source = re.findall(r"^\s*\S+\s+\S+\s+([\^v])\s+d_n \(in\)$", paths[0], re.M)
+    stage = re.findall(rf"^\s*(\S+)\s+\S+\s+([\^v])\s+u_sram/{output} \({SRAM}\)$", paths[0], re.M)
+    if len(source) != 1 or len(stage) != 1:
+        raise ValueError(f"unread path:\n{paths[0]}")
+    delay = float(stage[0][0])
+    if not (math.isfinite(delay) and delay > 0):
+        raise ValueError(f"u_sram/{output} delay is {delay}")
+    edges = tuple("rise" if edge == "^" else "fall" for edge in (source[0], stage[0][1]))
+    return delay, edges
+
+
+def sram_power(report):
+    rows = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$", report, re.M)
+    if len(rows) != 1:
+        raise ValueError(f"{len(rows)} Total rows in:\n{report}")
+    values = [float(value) for value in rows[0]]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"report_power gave {rows[0]}")
+    return values
+
+
+def check_sram(liberty_path):
+    """Every setup and hold of D and D_N, and the D_N arcs, against the tables of the
+    Liberty that OpenSTA read. The SDC gives GATE a 0.14 ns and the data a 0.01 ns
+    edge, both grid points and unequal, and a 0.004 pF load, a grid point too."""
+    report = sram_run(liberty_path)
+    cell = liberty.read(liberty_path).cell(SRAM)
+
+    def entry(pin, timing_type, kind, related, slew):
+        [timing] = [timing for timing in cell.pin(pin).timing if timing.timing_type == timing_type]
+        table = timing.tables[kind]
+        return table.values[table.index_1.index(related)][table.index_2.index(slew)]
+
+    expected = [(pin, path, edge, entry(pin, f"{check}_falling", f"{edge}_constraint", 0.14, 0.01))
+                for pin in ("D", "D_N") for edge in ("rise", "fall")
+                for path, check in (("max", "setup"), ("min", "hold"))]
+    found = sram_checks(report)
+    assert [key[:3] for key in found] == [key[:3] for key in expected], report
+    for (pin, path, edge, limit), (*_, table) in zip(found, expected):
+        assert limit == pytest.approx(table, abs=6e-5), f"{pin} {path} {edge}"
+
+    # D_N falling raises Q and D_N rising raises Q_N, by the arcs' senses.
+    for output, edges in (("Q", ("fall", "rise")), ("Q_N", ("rise", "rise"))):
+        delay, seen = sram_stage(report, output)
+        assert seen == edges, report
+        [arc] = [timing for timing in cell.pin(output).timing if timing.related_pin == "D_N"]
+        table = arc.tables["cell_rise"]
+        assert delay == pytest.approx(table.values[table.index_1.index(0.01)][table.index_2.index(0.004)],
+                                      abs=6e-5), output
+    return sram_power(report)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60"])
+def test_configuration_cell_is_timed_and_powered(corner):
+    internal, switching, leakage, total = check_sram(ROOT / "liberty" / f"central_{corner}.lib")
+    assert total == pytest.approx(internal + switching + leakage, rel=1e-4)
+
+
+SRAM_PATH = "Startpoint: d_n (input port clocked by gate)\n" + SRAM_ENDPOINT + "\nPath Type: max\n" \
+            "   0.0000    1.0000 ^ u_sram/D_N (" + SRAM + ")\n" \
+            "  -0.1747    4.8253   library setup time\n"
+
+
+def test_configuration_cell_report_is_read():
+    assert sram_checks(SRAM_PATH) == [("D_N", "max", "rise", 0.1747)]
+
+
+@pytest.mark.parametrize("report", [
+    "No paths found.\n",
+    SRAM_PATH.replace("u_sram (positive", "u_latch (positive"),
+    SRAM_PATH.replace("u_sram/D_N", "u_sram/GATE"),
+    SRAM_PATH.replace("  -0.1747    4.8253   library setup time\n", ""),
+    SRAM_PATH + "library setup time                     -0.1747\n",
+    SRAM_PATH.replace("-0.1747", "nan"),
+])
+def test_configuration_cell_report_without_one_check_fails(report):
+    with pytest.raises(ValueError):
+        sram_checks(report)
+
+
+STAGE = "Startpoint: d_n (input port clocked by gate)\nEndpoint: q (output port clocked by gate)\n" \
+        "   0.0000    1.0000 v d_n (in)\n" \
+        "   0.0832    1.0832 ^ u_sram/Q (" + SRAM + ")\n"
+
+
+def test_configuration_cell_stage_is_read():
+    assert sram_stage(STAGE, "Q") == (0.0832, ("fall", "rise"))
+
+
+@pytest.mark.parametrize("report", [
+    "No paths found.\n",
+    STAGE.replace("Endpoint: q ", "Endpoint: q_n "),
+    STAGE + STAGE,
+    STAGE.replace("0.0832    1.0832", "-0.0832    0.9168"),
+    STAGE.replace("v d_n (in)", "v d (in)"),
+])
+def test_configuration_cell_report_without_its_stage_fails(report):
+    with pytest.raises(ValueError):
+        sram_stage(report, "Q")
+
+
+@pytest.mark.parametrize("report", [
+    "Total  1.0e-07  1.0e-07  2.0e-11  2.0e-07 100.0%\n" * 2,
+    "Total  1.0e-07  0.0e+00  2.0e-11  1.0e-07 100.0%\n",
+    "No power.\n",
+])
+def test_configuration_cell_power_without_one_total_fails(report):
+    with pytest.raises(ValueError):
+        sram_power(report)
+
+
+def test_configuration_cell_check_fails_on_a_liberty_without_the_cell():
+    with pytest.raises(AssertionError):
+        sram_run(ROOT / "tests" / "cases" / "sta" / "cfglatch.lib")

@@ -235,6 +235,141 @@ def test_edge_path_without_a_unate_data_arc_is_refused():
 
 
 
+# DIFFERENTIAL LATCH SPECIFY BLOCK
+# The configuration cell's D_N has its own arcs and checks, with numbers unlike D's,
+# so that a D_N line that took D's tables shows.
+
+SRAM = "umtess__cfgsram_1"
+
+
+def sram():
+    d = liberty.Pin("D", "input", timing=[
+        liberty.Timing("GATE", None, constraint(0.12, 0.15), timing_type="setup_falling"),
+        liberty.Timing("GATE", None, constraint(-0.08, -0.06), timing_type="hold_falling"),
+    ])
+    d_n = liberty.Pin("D_N", "input", timing=[
+        liberty.Timing("GATE", None, constraint(0.16, 0.13), timing_type="setup_falling"),
+        liberty.Timing("GATE", None, constraint(-0.05, -0.07), timing_type="hold_falling"),
+    ])
+    width = liberty.Table("pulse_3", SLEWS, (), [(0.2, 0.21, 0.25)])
+    gate = liberty.Pin("GATE", "input", timing=[
+        liberty.Timing("GATE", None, {"rise_constraint": width}, timing_type="min_pulse_width"),
+    ])
+    q = liberty.Pin("Q", "output", "IQ", timing=[
+        liberty.Timing("D", "positive_unate", delay(0.3, 0.25)),
+        liberty.Timing("D_N", "negative_unate", delay(0.29, 0.26)),
+        liberty.Timing("GATE", "non_unate", delay(0.4, 0.35), timing_type="rising_edge"),
+    ])
+    q_n = liberty.Pin("Q_N", "output", "IQN", timing=[
+        liberty.Timing("D", "negative_unate", delay(0.26, 0.31)),
+        liberty.Timing("D_N", "positive_unate", delay(0.27, 0.32)),
+        liberty.Timing("GATE", "non_unate", delay(0.36, 0.41), timing_type="rising_edge"),
+    ])
+    return liberty.Cell(SRAM, 6.0, pins=[d, d_n, gate, q, q_n],
+                        latch=liberty.Latch(("IQ", "IQN"), "GATE", "D"))
+
+
+SRAM_BLOCK = """\
+  specify
+    (D => Q) = (0.300, 0.250);
+    (D => Q_N) = (0.260, 0.310);
+    (D_N => Q) = (0.290, 0.260);
+    (D_N => Q_N) = (0.270, 0.320);
+    (posedge GATE => (Q +: D)) = (0.400, 0.350);
+    (posedge GATE => (Q_N : D)) = (0.360, 0.410);
+    $setuphold(negedge GATE, negedge D, 0.150, -0.060);
+    $setuphold(negedge GATE, negedge D_N, 0.130, -0.070);
+    $setuphold(negedge GATE, posedge D, 0.120, -0.080);
+    $setuphold(negedge GATE, posedge D_N, 0.160, -0.050);
+    $width(posedge GATE, 0.210);
+  endspecify"""
+
+
+def sram_model(tmp_path, cell=None):
+    model = tmp_path / f"{SRAM}.v"
+    model.write_text(with_specify((ROOT / "verilog" / f"{SRAM}.v").read_text(), cell or sram()))
+    return model
+
+
+def test_differential_latch_block_takes_every_middle_entry():
+    assert specify(sram()) == SRAM_BLOCK
+
+
+def test_differential_latch_block_added_to_the_model(tmp_path):
+    assert sram_model(tmp_path).read_text().endswith(
+        SRAM_BLOCK + "\nendmodule\n`default_nettype wire\n")
+
+
+def test_differential_latch_delays_hold_both_members():
+    assert delays(sram()) == {("D", "Q"): (0.3, 0.25), ("D", "Q_N"): (0.26, 0.31),
+                              ("D_N", "Q"): (0.29, 0.26), ("D_N", "Q_N"): (0.27, 0.32)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_larger_check_of_the_inverse_data_input_wins_on_each_edge(reverse):
+    cell = sram()
+    # setup rise 0.18 beats 0.16, fall 0.11 loses to 0.13; hold rise -0.06 loses to
+    # -0.05, fall -0.04 beats -0.07
+    cell.pin("D_N").timing.append(liberty.Timing("GATE", None, constraint(0.18, 0.11), when="Q",
+                                                 timing_type="setup_falling"))
+    cell.pin("D_N").timing.append(liberty.Timing("GATE", None, constraint(-0.06, -0.04),
+                                                 when="Q", timing_type="hold_falling"))
+    if reverse:
+        cell.pin("D_N").timing.reverse()
+    block = specify(cell)
+    assert "$setuphold(negedge GATE, posedge D_N, 0.180, -0.050);" in block
+    assert "$setuphold(negedge GATE, negedge D_N, 0.130, -0.040);" in block
+    assert "$setuphold(negedge GATE, posedge D, 0.120, -0.080);" in block
+
+
+def test_edge_path_of_a_pair_names_the_latch_data_input():
+    cell = sram()
+    cell.latch = liberty.Latch(("IQ", "IQN"), "GATE", "D_N")
+    block = specify(cell)
+    assert "(posedge GATE => (Q : D_N)) = (0.400, 0.350);" in block
+    assert "(posedge GATE => (Q_N +: D_N)) = (0.360, 0.410);" in block
+
+
+@pytest.mark.parametrize("latch_group, message", [
+    (None, "2 data inputs to Q, not one"),
+    (liberty.Latch(("IQ", "IQN"), "GATE", "DATA"), "0 data inputs to Q, not one"),
+])
+def test_pair_without_a_latch_data_input_is_refused(latch_group, message):
+    cell = sram()
+    cell.latch = latch_group
+    with pytest.raises(VerilogError, match=message):
+        specify(cell)
+
+
+def test_inverse_data_input_without_hold_is_refused():
+    cell = sram()
+    del cell.pin("D_N").timing[1]
+    with pytest.raises(VerilogError, match="D_N: no hold against negedge GATE"):
+        specify(cell)
+
+
+@pytest.mark.parametrize("index, kind", [(0, "fall_constraint"), (1, "rise_constraint")])
+def test_inverse_data_input_without_a_constraint_table_is_refused(index, kind):
+    cell = sram()
+    del cell.pin("D_N").timing[index].tables[kind]
+    with pytest.raises(VerilogError, match=kind):
+        specify(cell)
+
+
+def test_differential_latch_model_written_from_a_liberty_file(tmp_path):
+    library = liberty.Library("typical", "tt_025C_1v80", 1.8, 25, cells=[sram()])
+    typical = tmp_path / "typical.lib"
+    liberty.write_file(library, typical)
+    write(tmp_path / "out", [SRAM], typical=typical, sources=ROOT / "verilog")
+    assert (tmp_path / "out" / f"{SRAM}.v").read_text().endswith(
+        SRAM_BLOCK + "\nendmodule\n`default_nettype wire\n")
+
+
+def test_differential_latch_model_missing_from_liberty_is_refused(tmp_path):
+    with pytest.raises(VerilogError, match=f"no cell {SRAM}"):
+        write(tmp_path, [SRAM], typical=CASES / "sta" / "cfglatch.lib", sources=ROOT / "verilog")
+
+
 # MUX STAGE MODEL IN ICARUS
 
 def simulate(tmp_path, bench, model):
@@ -299,6 +434,46 @@ def test_latch_model_writes_while_gate_is_high_and_holds_while_low(tmp_path):
     # GATE to Q rise is 0.400 and D to Q fall 0.250 in the block
     edges = dict(re.findall(r"^edge (\S+) Q=(\S)$", text, re.M))
     assert edges == {"gate_0.3": "0", "gate_0.5": "1", "d_0.2": "1", "d_0.3": "0"}, text
+
+
+# DIFFERENTIAL LATCH MODEL IN ICARUS
+
+SRAM_STATES = {
+    "unwritten": "x", "write_1": "1", "write_0": "0", "equal_0": "x", "rewrite_1": "1",
+    "equal_1": "x", "rewrite_0": "0", "open_n": "x", "unknown": "x",
+    "closed_1": "1", "held_1": "1", "held_1_equal_0": "1", "held_1_equal_1": "1",
+    "held_0": "0", "held_0_equal": "0",
+    "x_same": "0", "x_differs": "x", "rewritten": "1", "z_differs": "x",
+}
+
+
+@pytest.mark.parametrize("d_n_fall, early", [(0.26, "1"), (0.15, "0")])
+def test_differential_latch_model_writes_while_gate_is_high_and_holds_while_low(tmp_path, d_n_fall,
+                                                                                early):
+    cell = sram()
+    [arc] = [timing for timing in cell.pin("Q").timing if timing.related_pin == "D_N"]
+    arc.tables["cell_fall"] = grid(d_n_fall)
+    text = simulate(tmp_path, CASE / "cfgsram_tb.v", sram_model(tmp_path, cell))
+    states = re.findall(r"^state (\S+) D=(\S) D_N=(\S) GATE=(\S) Q=(\S) Q_N=(\S)$", text, re.M)
+    assert [name for name, *_ in states] == list(SRAM_STATES), text
+    for name, d, d_n, gate, q, q_n in states:
+        assert q == SRAM_STATES[name], f"{name}: D={d} D_N={d_n} GATE={gate} gives Q={q}"
+        assert q_n == {"0": "1", "1": "0", "x": "x"}[q], f"{name}: Q={q} with Q_N={q_n}"
+    assert {q for name, d, d_n, gate, q, _ in states if gate == "1" and d == d_n} == {"x"}
+
+    # GATE to Q rise is 0.400 in the block and D to Q fall 0.250. D and D_N move together,
+    # and Icarus takes the shorter of two paths that fire at once, so a D_N to Q fall of
+    # 0.150 shows at 0.2 ns.
+    edges = dict(re.findall(r"^edge (\S+) Q=(\S)$", text, re.M))
+    assert edges == {"gate_0.3": "0", "gate_0.5": "1", "d_0.2": early, "d_0.3": "0"}, text
+
+
+def test_differential_latch_model_check_fails_on_a_cut_bench(tmp_path):
+    bench = tmp_path / "cut_tb.v"
+    text = (CASE / "cfgsram_tb.v").read_text()
+    bench.write_text(text[:text.index("  task show")])
+    with pytest.raises(subprocess.CalledProcessError):
+        simulate(tmp_path, bench, sram_model(tmp_path))
 
 
 # SWITCH MUX AND ADDER MODELS IN ICARUS
@@ -411,6 +586,15 @@ def test_latch_model_with_its_specify_block_reads_in_yosys(tmp_path, options):
     model = tmp_path / "umtess__cfglatch_1.v"
     model.write_text(with_specify((ROOT / "verilog" / "umtess__cfglatch_1.v").read_text(), latch()))
     done = subprocess.run(["yosys", "-q", "-p", f"read_verilog {options} {model}; hierarchy -top umtess__cfglatch_1"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("options", ["", "-lib"])
+def test_differential_latch_model_with_its_specify_block_reads_in_yosys(tmp_path, options):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    model = sram_model(tmp_path)
+    done = subprocess.run(["yosys", "-q", "-p", f"read_verilog {options} {model}; hierarchy -top {SRAM}"],
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
 

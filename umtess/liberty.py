@@ -539,6 +539,12 @@ def _read_cell(group, text):
                                      tables, timing.get("when"),
                                      timing.get("timing_type", "combinational")))
         cell.pins.append(pin)
+    if cell.latch:
+        inputs = {pin.name for pin in cell.pins if pin.direction == "input"}
+        for role in ("enable", "data_in"):
+            if getattr(cell.latch, role) not in inputs:
+                raise LibertyError(f"{cell.name}: the latch's {role} {getattr(cell.latch, role)} "
+                                   "is no input pin")
     return cell
 
 

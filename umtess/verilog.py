@@ -120,8 +120,11 @@ def delays(cell):
 
 def _data(cell, found, output):
     """The data input of an edge path into output, and its polarity, from the
-    combinational arc that the same input has while the cell is transparent."""
+    combinational arc that the same input has while the cell is transparent. Of a
+    differential pair, the edge path names the latch's data_in."""
     inputs = [(source, senses) for (source, target), senses in found.senses.items() if target == output]
+    if len(inputs) > 1 and cell.latch:
+        inputs = [(source, senses) for source, senses in inputs if source == cell.latch.data_in]
     if len(inputs) != 1:
         raise VerilogError(f"{cell.name}: {len(inputs)} data inputs to {output}, not one")
     source, senses = inputs[0]

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from umtess.cells import cfglatch, famirror, fill, mux2tg, mux4pass, tap
+from umtess.cells import cfglatch, cfgsram, famirror, fill, mux2tg, mux4pass, tap
 
 
 @dataclass(frozen=True)
@@ -16,7 +16,7 @@ class Cell:
     legal: str | None = None
     dont_use: str | None = None
     buffered: bool = True       # False where the inputs, not the supplies, charge the load
-    latch: dict | None = None   # enable and data_in of a latch; its outputs name IQ and IQN
+    latch: dict | None = None   # enable, data_in and any data_in_n of a latch; its outputs name IQ and IQN
     settle_ns: float | None = None  # output settling after an edge where the default is short
     opposite_sides: bool = False    # arcs only from the side state that pulls against the path
 
@@ -30,6 +30,7 @@ CELLS = {
                       buffered=False),
     cfglatch.NAME: Cell(cfglatch.NAME, cfglatch.draw, cfglatch.PORTS, inputs=cfglatch.INPUTS,
                         outputs=cfglatch.OUTPUTS, latch=cfglatch.LATCH),
+    cfgsram.NAME: Cell(cfgsram.NAME, cfgsram.draw, cfgsram.PORTS, inputs=cfgsram.INPUTS, outputs=cfgsram.OUTPUTS, legal=cfgsram.LEGAL, latch=cfgsram.LATCH),
     mux4pass.NAME: Cell(mux4pass.NAME, mux4pass.draw, mux4pass.PORTS, inputs=mux4pass.INPUTS,
                         outputs=mux4pass.OUTPUTS, legal=mux4pass.LEGAL,
                         settle_ns=mux4pass.SETTLE_NS, opposite_sides=True),

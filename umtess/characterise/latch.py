@@ -2,7 +2,7 @@
 
 import shutil
 from contextlib import contextmanager
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -17,8 +17,10 @@ from umtess.characterise.core import (CAPACITANCE_TRANSITION, DELAY_SHARE, DELAY
                                       SLEW_HIGH, SLEW_LOW, START, TRANSITIONS, CharacteriseError,
                                       largest_step, mean, netlist_ports, ramp_time, settle_time,
                                       shell, table, worst)
+from umtess.characterise.logic import LogicError, pairs
 
 STATE, INVERSE = "IQ", "IQN"
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 # CONSTRAINT GRID
 CONSTRAINT_TRANSITIONS = (TRANSITIONS[0], TRANSITIONS[3], TRANSITIONS[-1])   # ns
@@ -73,19 +75,37 @@ LEAKAGE_DRIFT = 0.02            # largest change of the leakage over the last ha
 
 
 class Latch:
-    """The pins of a latch cell and the levels its states give them."""
+    """The pins of a latch cell and the levels its states give them.
+
+    A latch with a differential input names it data_in_n, and its legal pair must be
+    that input and data_in. The pair is driven as complements at every instant, so an
+    edge of either is one transient, in which both cross half supply together.
+    """
 
     def __init__(self, name):
         description = CELLS[name]
         if not description.latch:
             raise CharacteriseError(f"{name} is not a latch")
         self.name = name
+        keys = set(description.latch)
+        if not {"enable", "data_in"} <= keys <= {"enable", "data_in", "data_in_n"}:
+            raise CharacteriseError(f"{name}: the latch names {', '.join(sorted(keys))}, not "
+                                    "enable, data_in and at most data_in_n")
         self.data = description.latch["data_in"]
         self.enable = description.latch["enable"]
+        self.data_n = description.latch.get("data_in_n")
+        self.data_pins = (self.data,) if self.data_n is None else (self.data, self.data_n)
         self.inputs = tuple(description.inputs)
-        if sorted(self.inputs) != sorted((self.data, self.enable)):
+        if sorted(self.inputs) != sorted((*self.data_pins, self.enable)):
             raise CharacteriseError(f"{name}: inputs {self.inputs} are not "
-                                    f"{self.data} and {self.enable}")
+                                    f"{', '.join(self.data_pins)} and {self.enable}")
+        try:
+            legal = sorted(sorted(pair) for pair in pairs(description.legal))
+        except LogicError as error:
+            raise CharacteriseError(f"{name}: {error}") from None
+        if legal != ([] if self.data_n is None else [sorted(self.data_pins)]):
+            raise CharacteriseError(f"{name}: legal {description.legal!r} does not pair "
+                                    f"{' and '.join(self.data_pins)} alone")
         self.outputs = dict(description.outputs)
         if sorted(self.outputs.values()) != sorted((STATE, INVERSE)):
             raise CharacteriseError(f"{name}: outputs give {sorted(self.outputs.values())}, "
@@ -101,18 +121,42 @@ class Latch:
         stored = state[2]
         return stored if self.outputs[output] == STATE else 1 - stored
 
+    def level(self, pin, state):
+        """The level of input `pin` in `state`."""
+        d, g, _ = state
+        if pin == self.enable:
+            return g
+        return d if pin == self.data else 1 - d
+
     def after(self, state, pin):
         """The state after an edge of `pin`."""
         d, g, q = state
-        if pin == self.data:
+        if pin in self.data_pins:
             d = 1 - d
         else:
             g = 1 - g
         return (d, g, d if g else q)
 
+    def edge(self, state, pin):
+        """rise or fall, the way `pin` moves on its edge from `state`."""
+        return "rise" if self.level(pin, self.after(state, pin)) else "fall"
+
+    def driver(self, pin):
+        """The input whose edges the waveforms give, the data input for either of a pair."""
+        return self.data if pin in self.data_pins else pin
+
+    def points(self, initial, edges, vdd):
+        """PWL points of every input, with data_in_n the complement of data_in."""
+        if self.data_n is not None:
+            initial = {**initial, self.data_n: 1 - initial[self.data]}
+            edges = list(edges) + [Edge(self.data_n, edge.start, edge.duration, 1 - edge.level)
+                                   for edge in edges if edge.pin == self.data]
+        return points(initial, edges, vdd)
+
     def when(self, state):
         d, g, q = state
-        names = ((self.data, d), (self.enable, g), (self.state_pin, q))
+        names = ((self.data, d), *(((self.data_n, 1 - d),) if self.data_n else ()),
+                 (self.enable, g), (self.state_pin, q))
         return "&".join(name if level else f"!{name}" for name, level in names)
 
     def describe(self, state):
@@ -189,15 +233,23 @@ class Plan:
 def run(name, kind, latch, state, pin, transition_ns, loads, vdd, i=None, j=None):
     """A run that sets `state` and then moves `pin` once, at transition_ns."""
     initial, edges, begin = prepared(latch, state)
-    level = latch.after(state, pin)[0 if pin == latch.data else 1]
+    driver = latch.driver(pin)
     duration = ramp_time(transition_ns)
-    edges.append(Edge(pin, begin, duration, level))
+    edges.append(Edge(driver, begin, duration, latch.level(driver, latch.after(state, pin))))
     load = max(loads.values()) if loads else 0.0
     stop = begin + duration + settle_time(load * 1e12)
-    info = {"kind": kind, "state": state, "pin": pin, "begin": begin, "i": i, "j": j,
-            "edge": "rise" if level else "fall"}
-    return decks.Run(name, points(initial, edges, vdd), loads, stop,
+    info = {"kind": kind, "state": state, "pin": pin, "pins": [pin], "begin": begin, "i": i,
+            "j": j, "edge": latch.edge(state, pin)}
+    return decks.Run(name, latch.points(initial, edges, vdd), loads, stop,
                      largest_step(transition_ns, load * 1e12), info)
+
+
+def views(latch, item):
+    """The run once for each input it moves and measures (info "pins"), each as that pin's
+    edge."""
+    state = item.info["state"]
+    return [replace(item, info={**item.info, "pin": pin, "edge": latch.edge(state, pin)})
+            for pin in item.info["pins"]]
 
 
 def plan(latch, vdd):
@@ -206,12 +258,20 @@ def plan(latch, vdd):
     Kinds of run: t, an edge that switches the outputs, at every grid point, with the
     same load on both outputs (as where Q and Q_N drive a select pair); q, an edge that
     switches no output, for input energy; c, an edge from every state with no load, for
-    pin charge; l, a state held for its leakage.
+    pin charge; l, a state held for its leakage. An edge of data_in_n is the transient of
+    the opposite edge of data_in, so the two share one run (info "pins").
     """
     runs = []
+    planned = {}
 
-    def add(*args, **kwargs):
-        runs.append(run(f"{args[0]}{len(runs):04d}", *args, **kwargs))
+    def add(kind, latch, state, pin, transition_ns, loads, vdd, i=None, j=None):
+        key = (kind, state, latch.driver(pin), i, j)
+        if key in planned:
+            planned[key].info["pins"].append(pin)
+            return
+        planned[key] = run(f"{kind}{len(runs):04d}", kind, latch, state, pin, transition_ns,
+                           loads, vdd, i, j)
+        runs.append(planned[key])
 
     for state in latch.states():
         for pin in latch.inputs:
@@ -235,7 +295,8 @@ def plan(latch, vdd):
     leakage = []
     for state in latch.states():
         initial, edges, begin = prepared(latch, state)
-        leakage.append(decks.Run(f"l{len(runs) + len(leakage):04d}", points(initial, edges, vdd),
+        leakage.append(decks.Run(f"l{len(runs) + len(leakage):04d}",
+                                 latch.points(initial, edges, vdd),
                                  {o: 0.0 for o in latch.outputs}, begin + LEAKAGE_HOLD,
                                  largest_step(PREPARE_TRANSITION, 0.0),
                                  {"kind": "l", "state": state}))
@@ -414,7 +475,7 @@ def with_deadlines(probe, delays):
 
 def _probe(latch, vdd, initial, edges, load_pf, stored, written, transition_ns):
     judged_from = max(edge.start + edge.duration for edge in edges) + settle_time(load_pf)
-    return Probe(points(initial, edges, vdd), judged_from + STAY,
+    return Probe(latch.points(initial, edges, vdd), judged_from + STAY,
                  largest_step(transition_ns, load_pf), judged_from, written,
                  {"stored": stored, "load": load_pf})
 
@@ -641,10 +702,12 @@ def characterise(job):
 
             results = []
             for item, wave in simulate(work.runs):
-                try:
-                    results.append((item, figures(item, wave, latch, vdd, levels)))
-                except measure.MeasureError as error:
-                    raise CharacteriseError(f"{where}: {describe(latch, item)}: {error}") from None
+                for view in views(latch, item):
+                    try:
+                        results.append((view, figures(view, wave, latch, vdd, levels)))
+                    except measure.MeasureError as error:
+                        raise CharacteriseError(f"{where}: {describe(latch, view)}: "
+                                                f"{error}") from None
 
             found = constraints(prober, where)
             prober.session.command(f"option gmin={LEAKAGE_GMIN:.9g}")
@@ -694,13 +757,16 @@ def assemble(name, latch, vdd, results, leakage, found):
                         and item.info["pin"] == pin and item.info["edge"] == edge) * 1e12
                    for i, _ in enumerate(TRANSITIONS)]
             energy[edge] = liberty.Table(INPUT_POWER_TEMPLATE, TRANSITIONS, (), [row])
-        quiet = f"!{latch.enable}" if pin == latch.data else \
+        quiet = f"!{latch.enable}" if pin in latch.data_pins else \
             f"(!{latch.data}&!{latch.state_pin}) | ({latch.data}&{latch.state_pin})"
         entry.power.append(liberty.Power(None, energy["rise"], energy["fall"], quiet))
-        if pin == latch.data:
+        if pin in latch.data_pins:
+            # An edge of data_in_n is the probe of the opposite edge of data_in, so it
+            # takes that edge's bounds.
             for kind in ("setup", "hold"):
-                tables = {f"{edge}_constraint": liberty.Table(CONSTRAINT_TEMPLATE, *constraint_axes,
-                                                              found[(kind, edge)])
+                tables = {f"{edge}_constraint": liberty.Table(
+                              CONSTRAINT_TEMPLATE, *constraint_axes,
+                              found[(kind, edge if pin == latch.data else OPPOSITE[edge])])
                           for edge in ("rise", "fall")}
                 entry.timing.append(liberty.Timing(latch.enable, None, tables,
                                                    timing_type=f"{kind}_falling"))
@@ -730,8 +796,9 @@ def assemble(name, latch, vdd, results, leakage, found):
                 tables[f"{edge}_power"] = table(
                     results, select, lambda item, f: internal(latch, vdd, item, f) * 1e12, mean,
                     POWER_TEMPLATE)
-            if pin == latch.data:
-                sense = "positive_unate" if function == STATE else "negative_unate"
+            if pin in latch.data_pins:
+                inverting = (function == STATE) == (pin == latch.data_n)
+                sense = "negative_unate" if inverting else "positive_unate"
                 timing_type = "combinational"
             else:
                 sense, timing_type = "non_unate", "rising_edge"

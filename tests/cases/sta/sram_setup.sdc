@@ -1,0 +1,6 @@
+create_clock -name gate -period 10 [get_ports gate]
+set_clock_transition 0.14 [get_clocks gate]
+set_input_delay 1 -clock gate [get_ports {d d_n}]
+set_input_transition 0.01 [get_ports {d d_n}]
+set_output_delay 1 -clock gate [all_outputs]
+set_load 0.004 [all_outputs]
