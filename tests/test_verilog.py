@@ -616,3 +616,11 @@ def test_yosys_check_fails_on_an_inverting_polarity_it_cannot_read(tmp_path):
     done = subprocess.run(["yosys", "-q", "-p", f"read_verilog {model}"],
                           capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
+
+
+def test_committed_differential_latch_model_has_the_typical_specify_block(tmp_path):
+    write(tmp_path, [SRAM], typical=ROOT / "liberty" / "central_tt_025C_1v80.lib",
+          sources=ROOT / "verilog")
+    committed = (ROOT / "verilog" / f"{SRAM}.v").read_text()
+    assert "specify" in committed
+    assert (tmp_path / f"{SRAM}.v").read_text() == committed
