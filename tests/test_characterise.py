@@ -1,11 +1,14 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
 from umtess import liberty
+from umtess.cells import CELLS
 from umtess.characterise import config, core, latch, measure, ngspice
 from umtess.characterise.logic import Logic, LogicError, evaluate
 
@@ -745,18 +748,12 @@ def test_differential_latch_without_figures_of_d_n_fails(sram, monkeypatch):
     ({"inputs": ("D", "GATE")}, r"inputs \('D', 'GATE'\) are not D, D_N and GATE"),
 ])
 def test_garbled_differential_latch_is_refused(monkeypatch, changes, message):
-    from dataclasses import replace
-
-    from umtess.cells import CELLS
     monkeypatch.setitem(CELLS, SRAM, replace(CELLS[SRAM], **changes))
     with pytest.raises(core.CharacteriseError, match=message):
         latch.Latch(SRAM)
 
 
 def test_single_latch_with_a_legal_pair_is_refused(monkeypatch):
-    from dataclasses import replace
-
-    from umtess.cells import CELLS
     name = "umtess__cfglatch_1"
     monkeypatch.setitem(CELLS, name, replace(CELLS[name], legal="D ^ GATE"))
     with pytest.raises(core.CharacteriseError, match="does not pair D alone"):
@@ -819,8 +816,6 @@ def sram_swept(folder, setup):
 
 
 def test_differential_setup_against_a_hand_sweep(tmp_path):
-    from concurrent.futures import ThreadPoolExecutor
-
     netlist = ROOT / "cdl" / f"{SRAM}.cdl"
     models = config.models_file()
     cell = latch.Latch(SRAM)
