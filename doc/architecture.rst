@@ -557,10 +557,11 @@ Central routed block
 The tile is not designed yet, so the central block is a four-bit slice built from the
 cells the tile will use (``flow/central/slice.v``). Each bit holds a LUT2, whose four
 latches are read by a tree of three mux stages, and a switch mux, whose two select
-latches pick one of four tracks. A mirror adder adds the two with the ripple carry.
-The library has no inverter yet, so each LUT input arrives with its complement from a
-port. All six latches of a bit share one strobe, and the six data lines run across
-the four bits.
+bits are ``umtess__cfgsram_1`` configuration cells that pick one of four tracks. A
+mirror adder adds the two with the ripple carry. The library has no inverter yet, so
+each LUT input and each select data line arrives with its complement from a port. All
+six storage cells of a bit share one strobe, and the data lines run across the four
+bits. The LUT bits stay in latches until the buffered configuration cell is drawn.
 
 Yosys flattens the netlist against the typical Liberty, and ``make routed`` places and
 routes it with OR_SEED 1 and two threads. The platform is the flow's sky130hd, copied to
@@ -590,21 +591,22 @@ It times the block in OpenSTA at the three corners with the flow's parasitics
    * - Figure
      - Value
    * - core
-     - 28.06 x 26.18 um, 11 rows, 734.6 um2
+     - 27.14 x 26.18 um, 11 rows, 710.5 um2
    * - cells
-     - 44 logic, 26 taps, 132 fills
+     - 44 logic (16 latches, 8 configuration cells), 19 taps, 139 fills
    * - utilisation
-     - 63.5% with taps, 59.6% logic alone
+     - 60.9% with taps, 57.9% logic alone
    * - worst path, tt_025C_1v80
-     - 1.656 ns
+     - 1.654 ns
    * - worst path, ss_100C_1v60
-     - 2.836 ns
+     - 2.826 ns
    * - worst path, ss_n40C_1v60
-     - 7.038 ns
+     - 7.044 ns
 
-At every corner the worst path runs from ``track[0]`` through a switch mux and the
-carry chain to ``sum[3]``. At ss_n40C_1v60 the switch mux passing a 1 takes 4.85 ns
-of the 7.04 ns. The delays are reported, not held to a limit, since the slice has no
+At every corner the worst path runs from a track input (``track[1]`` at tt_025C_1v80,
+``track[0]`` at the slow corners) through a switch mux and the carry chain to
+``sum[3]``. At ss_n40C_1v60 the switch mux passing a 1 takes 4.90 ns of the 7.04 ns.
+The delays are reported, not held to a limit, since the slice has no
 specification of its own. The signoff ``routed`` check runs DRC and LVS on the block;
 neither it nor our report checks metal density.
 
@@ -612,7 +614,8 @@ neither it nor our report checks metal density.
 with the cells' models and their specify delays. It writes 22 configurations through
 the latches, then compares the sums and the carry out with its own model: every LUT2
 table in every bit at every input word, every track select with each track at 0 and
-1, and a carry that rises and falls through all four adders, 4232 vectors in all.
+1, and a carry that rises and falls through all four adders, 4232 vectors in all. The
+select cells are written with D_N at the complement of D.
 An x or z on an output counts as a mismatch. ``make routed`` runs it on the flow's
 final netlist, and ``tests/test_slice_sim.py`` also runs it on the source and on six
 planted faults in ``tests/faults/``, each of which it must catch. Icarus does not run

@@ -60,11 +60,11 @@ fill cells at tt_025C_1v80, ss_100C_1v60 and ss_n40C_1v60, routed block included
 No release is cut while `signoff/pending` holds a row.
 
 The routed block is a four-bit slice of the central cells (a LUT2 of four latches and
-three mux stages, a switch mux with its two select latches and a mirror adder in each
-bit, on one carry chain), placed and routed by `make routed` with the flow's fixed
-seed. Its core is 28.06 x 26.18 um at 63.5% utilisation with the taps, and its worst
-path, from a track through a switch mux and the carry chain to `sum[3]`, takes
-1.656 ns at tt_025C_1v80 and 7.038 ns at ss_n40C_1v60 (`runs/central_routed.md`).
+three mux stages, a switch mux with its two select configuration cells and a mirror
+adder in each bit, on one carry chain), placed and routed by `make routed` with the
+flow's fixed seed. Its core is 27.14 x 26.18 um at 60.9% utilisation with the taps, and
+its worst path, from a track through a switch mux and the carry chain to `sum[3]`,
+takes 1.654 ns at tt_025C_1v80 and 7.044 ns at ss_n40C_1v60 (`runs/central_routed.md`).
 
 The latch's setup and pulse width are the worse bound of 0.5 fF and its 4 fF rating
 on Q and Q_N, which signoff's arcs check (simulating at 0.5 fF) does not share. The
