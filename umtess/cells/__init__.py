@@ -16,7 +16,7 @@ class Cell:
     legal: str | None = None
     dont_use: str | None = None
     buffered: bool = True       # False where the inputs, not the supplies, charge the load
-    latch: dict | None = None   # enable and data_in of a latch; its outputs name IQ and IQN
+    latch: dict | None = None   # enable, data_in and any data_in_n of a latch; its outputs name IQ and IQN
     settle_ns: float | None = None  # output settling after an edge where the default is short
     opposite_sides: bool = False    # arcs only from the side state that pulls against the path
 
