@@ -127,8 +127,7 @@ margin: $(EXTRACTED)
 # switch mux, judged against the limits of their rows in signoff/central.toml.
 STORAGE_JOBS ?= 2
 
-storage: $(GDS) $(EXTRACTED)
-	signoff extract $(CONFIG) umtess__cfgsram_1
+storage: $(EXTRACTED)
 	$(PYTHON) benches/cfgsram_storage.py --jobs $(STORAGE_JOBS) --report build/cfgsram_storage.md
 
 # TESTS AND SIGN-OFF
