@@ -1,11 +1,13 @@
 Design review
 =============
 
-Four reviews found the faults below. The first two reviewed the plan, the first
-before any design work and the second later, from the plan and the specification.
-The third reviewed the switch mux as sized and drawn, and the corner list, on the
-extracted cell. The fourth reviewed the proposal that followed from it,
-fs_n40C_1v60 as a corner of the central configuration, which was not adopted. Each
+Five reviews of our own found the faults below. The first two reviewed the plan, the
+first before any design work and the second later, from the plan and the
+specification. The third reviewed the switch mux as sized and drawn, and the corner
+list, on the extracted cell. The fourth reviewed the proposal that followed from it,
+fs_n40C_1v60 as a corner of the central configuration, which was not adopted. The
+fifth reviewed the width of the drawn gate-load configuration cell. The plan's own
+review of the configuration cells is listed with what covers each of its faults. Each
 row is a fault with its failing case. The last column names the test or run that
 covers it, or the part whose arrival will cover it. Of the second review's cases, the
 mux stage's was simulated, two were worked by arithmetic, and the other three were
@@ -320,3 +322,119 @@ of the latch, the mux stage and the adder, all inside their ss_n40C_1v60 values;
 50 corners swept over process, five temperatures and both supply ends, fs_n40C_1v60
 is the slowest for the switch mux. Characterising four corners took 1117 s on two
 workers of a shared machine, close to the budget's 20 minutes.
+
+Configuration cells
+-------------------
+
+The plan's own review of the configuration cells ("Design review of the architecture",
+section "Configuration cells") found six faults. This issue builds the gate-load cell
+``umtess__cfgsram_1``, which answers the fourth and the sixth and the switch mux select
+case that the review checked. The buffered cell answers the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A LUT select edge flips a stored 1 in a 6T cell on a first-level leaf: both
+       gates of the stage conduct while the select inverter switches, and the cell
+       fights its neighbour while charging the tree (three corners at 1 fF a node,
+       twelve at 3 fF).
+     - serious
+     - The LUT bits use ``umtess__cfgsrambuf_1``; its disturb bench is the review's case.
+     - ``plan:cell:umtess__cfgsrambuf_1`` and ``plan:bench:cfgsram_storage``.
+   * - The read-disturb limit kept no reserve and its mismatch run could not fail.
+     - serious
+     - 193 mV beyond the tile's own tree load, and zero flips over a stated sample count.
+     - ``plan:bench:cfgsram_storage``.
+   * - The 0.55 claim left out the driver strip.
+     - serious
+     - The CFG_DATA_N inverters sit inside the tile, and the first release targets the
+       2 by 5 step tile.
+     - ``plan:bench:tile_area``.
+   * - The 3 by 3 tile rested on an undrawn 5-site cell, and a PMOS of more than
+       0.665 um or a second pad row does not fit the template.
+     - serious
+     - The cell is drawn. It is 6 sites, one more than the budget's estimate, because
+       the two storage straps cross the one pad row that fits (``doc/leaf_template.rst``).
+       The tile budget with the drawn width is the subject of the next section.
+     - ``runs/area_central.md`` (6.5688 um2); the tile_area row when the tile exists.
+   * - The planted pull-up fault does not flip a stored value.
+     - minor
+     - The fault entry names the retention excursion row of the buffered cell.
+     - ``plan:fault:cfgsram_pullup_open``.
+   * - Power-up on the schematic tests the solver, which can hold a symmetric cell at
+       its switching point.
+     - minor
+     - Power-up is judged on the extracted cell only.
+     - Spec row ``cfgsram_powerup_invalid`` at the three corners of the configuration
+       and ``make storage`` at all 20 corners (``runs/cfgsram_storage.md``); the
+       extracted cell settles at every corner.
+
+The review found no fault in the switch mux selects: with all four data inputs of a
+switch mux toggling together, the select node kept 592 mV from its switching point at
+every corner. Spec rows ``cfgsram_disturb_flips`` and ``cfgsram_disturb_margin`` hold
+that case on the extracted cell at the three corners of the configuration, and
+``make storage`` at all 20 corners of the operating range. The drawn cell keeps 567 mV
+at worst (fs_100C_1v60), against the row's 300 mV (``runs/cfgsram_storage.md``).
+
+Configuration cell width
+------------------------
+
+The drawn ``umtess__cfgsram_1`` is 6 sites where the plan's site budget counted 5. A
+fresh review was given the plan, its review, the rule table, the cell script and the
+cell's GDS, and a note of the change with its stated consequence (328 of the 2 by 5
+tile's 340 sites with the buffered cell at 6, 344 at 7). It worked the budget over every
+allowed tile shape, drew abutment and pin access cases in KLayout, and ran ngspice on
+writes with estimated wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - No allowed tile shape holds the tile's cells. The buffered cell cannot be 6
+       sites: the core at its rule minimum is 2.24 um, and the output inverter's NMOS
+       adds at least 0.43 um in the same strip or 0.69 um beside it. On the drawn core
+       it needs at least 3.35 um, more than 7 sites. With the buffered cell at 7 sites
+       the tile needs 344 sites and at 8 sites 360, against 340 in the 2 by 5 step
+       tile; a search over all 18 allowed shapes finds none that fits. The next shapes
+       hold 408 sites (446.7 um2, 0.733 of the hd equivalent) and fail the 0.65 row.
+     - serious
+     - Not fixed here. The gate-load cell stays at 6 sites, because no 5-site
+       arrangement was found (``doc/leaf_template.rst``). The budget is rebuilt from
+       drawn widths when the buffered cell and the inverters are drawn; reaching the
+       0.65 row needs about 4 to 20 sites from elsewhere in the tile, for example a
+       buffered cell that does not reuse this core's drawing.
+     - ``plan:bench:tile_area`` and ``plan:cell:umtess__tile``, whose rows now state it.
+   * - A one-finger inverter needs 0.95 um with its diffusion ends and difftap.3, more
+       than 2 sites (0.92 um), so the nine select and CFG_DATA_N inverters take 27
+       sites, not 18, and the buffers take 8, not 7.
+     - serious for the tile
+     - To be settled when the inverters are drawn: 3 sites each, or a cell of two
+       inverters in 3 sites.
+     - ``plan:cell:umtess__inv_1`` and ``plan:bench:tile_area``.
+   * - The cell draws npc from edge to edge, and the rule table holds no npc.2, so a
+       neighbour whose npc stopped short of its own edge would leave a gap under
+       npc.2 (0.27 um) at the join.
+     - minor
+     - No change. The template draws npc across the whole width of every cell with
+       poly contacts, so abutting bands merge (``doc/leaf_template.rst``, template
+       table), and signoff's abutment check runs every pair of row cells in every flip.
+     - signoff's abutment check of the central configuration.
+   * - The cell script's comment gave the stretch of the row as 0.30 um; it is 0.38 um.
+     - minor
+     - Corrected.
+     - ``umtess/cells/cfgsram.py``.
+
+What held: the budget arithmetic of the change; that two stacked pad rows do not fit
+at 5 sites; abutment of the cell with itself in seven placements; an mcon spot on a
+track for every pin, with the GATE met1 blocking track 1.19 um over the cell and mcon
+landings on tracks 0.85 and 1.53 um over most of it; and writes at eight corners that
+were 17 to 32 ps slower with three times the estimated wiring on the storage nodes.

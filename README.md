@@ -30,10 +30,11 @@ that holds the sky130A kit, which comes with the machine image (there, /opt/pdk)
 | command | what it does |
 |---|---|
 | `make` | draws every cell (`build/gds`), writes LEF (`build/lef`), extracts the cells with `signoff extract`, characterises them at the three corners (`build/liberty`), writes the Verilog with its specify block (`build/verilog`) and the area report (`runs/area_central.md`) |
-| `make routed` | places and routes the central block (`flow/central`) with OpenROAD-flow-scripts on a copy of the sky130hd platform with our site, cells and rails in `build/central`, then checks that it holds exactly its netlist's cells with no routing or antenna violation and times it in OpenSTA at the three corners (`build/central/report.md`; the committed run is `runs/central_routed.md`), and simulates the routed netlist in Icarus Verilog with the cells' models and the bench `flow/central/slice_tb.v`, which writes 22 configurations through the latches and compares 4232 vectors with its own model |
-| `make check` | builds as `make` does, routes the central block, makes the test venv in `build/venv` with pytest, runs the tests and `make margin`, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
+| `make routed` | places and routes the central block (`flow/central`) with OpenROAD-flow-scripts on a copy of the sky130hd platform with our site, cells and rails in `build/central`, then checks that it holds exactly its netlist's cells with no routing or antenna violation and times it in OpenSTA at the three corners (`build/central/report.md`; the committed run is `runs/central_routed.md`), and simulates the routed netlist in Icarus Verilog with the cells' models and the bench `flow/central/slice_tb.v`, which writes 22 configurations through the latches and configuration cells and compares 4232 vectors with its own model |
+| `make check` | builds as `make` does, routes the central block, makes the test venv in `build/venv` with pytest, runs the tests, `make margin` and `make storage`, runs `signoff run signoff/central.toml` whole, then prints `signoff/pending` |
 | `make margin` | runs the switch mux margin deck at all 20 corners of the operating range (tt, ss, ff, fs, sf; -40 C, 100 C; 1.60 V, 1.95 V) on the extracted netlist and fails if X misses its rail at any, or if its rise or fall is above that corner's limit in `benches/mux4pass_margin_limits.toml`; part of `make check`, with the table in `build/mux4pass_margin.md` (the committed run is `runs/mux4pass_margin.md`). `MARGIN_NETLIST=FILE` runs another netlist of the cell |
-| `make pin-access` | writes the LEF and routes four of each row cell (mux stage, latch, switch mux, mirror adder), one in each orientation, with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
+| `make storage` | runs the write, retention, disturb and power-up decks of the configuration cell at all 20 corners of the operating range on the extracted netlist and fails on any error, flip, invalid power-up or figure past the limits of its spec rows; part of `make check`, with the table in `build/cfgsram_storage.md` (the committed run is `runs/cfgsram_storage.md`) |
+| `make pin-access` | writes the LEF and routes four of each row cell (mux stage, latch, configuration cell, switch mux, mirror adder), one in each orientation, with OpenROAD on met1 to met3, then passes only if the router reaches every signal pin with no DRC violation (`runs/pin_access.md`) |
 
 `make views` copies freshly built LEF, Liberty and Verilog over the committed ones
 after a change that moves them; sign-off compares the two in its `rebuilt` check.
@@ -55,8 +56,9 @@ Its last line is the verdict.
 
 `signoff/pending` also holds every cell, bench, fault and corner of the design that
 is not built yet, so it is empty only when all of them are. The central configuration
-ends `SIGNOFF PASS`: every check passes for the four central cells and the tap and
-fill cells at tt_025C_1v80, ss_100C_1v60 and ss_n40C_1v60, routed block included.
+ends `SIGNOFF PASS`: every check passes for the four central cells, the gate-load
+configuration cell and the tap and fill cells at tt_025C_1v80, ss_100C_1v60 and
+ss_n40C_1v60, routed block included.
 No release is cut while `signoff/pending` holds a row.
 
 The routed block is a four-bit slice of the central cells (a LUT2 of four latches and
@@ -83,11 +85,14 @@ that signoff's arcs check allows, and at the other corners the committed cell's 
 plus 25%. The sizing study's variant with 0.42 um pass devices fails four corners even
 on its schematic (`runs/mux4pass_margin_pass042.md`).
 
-Four scripts in `benches/` are studies of our own, not sign-off: `latch_setup_load.py`
+Six scripts in `benches/` are studies of our own, not sign-off: `latch_setup_load.py`
 (setup against the load on Q, `runs/latch_setup_load.md`), `latch_setup_guard.py`
 (the setup bounds under other ngspice options, `runs/latch_setup_guard.md`),
-`mux4pass_sizing.py` (the switch mux sizing, `runs/mux4pass_sizing.md`) and
-`famirror_sizing.py` (the adder sizing, `runs/famirror_sizing.md`). Each runs after
+`latch_other_load.py` (the latches' delays with the other output loaded differently
+from the tables, `runs/latch_other_load.md`), `mux4pass_sizing.py` (the switch mux
+sizing, `runs/mux4pass_sizing.md`), `cfgsram_sizing.py` (the configuration cell sizing,
+`runs/cfgsram_sizing.md`) and `famirror_sizing.py` (the adder sizing,
+`runs/famirror_sizing.md`). Each runs after
 `make`, from the project's root. `spec_report.py` writes one cell's sign-off rows at
 every corner from the `values.csv` of a `signoff run` (`runs/latch_signoff.md`).
 
@@ -100,15 +105,35 @@ every corner from the `values.csv` of a `signoff run` (`runs/latch_signoff.md`).
 | `umtess__fill_2` | 2 | 2.1896 | rails, well and implants |
 | `umtess__mux2tg_1` | 4 | 4.3792 | X = S ? A1 : A0, two transmission gates, S and S_N a legal pair with arcs from both, unbuffered (`dont_use`) |
 | `umtess__cfglatch_1` | 9 | 9.8532 | static latch, transparent while GATE is high, Q and Q_N both nodes of the storage loop, rated for 4 fF on each output |
+| `umtess__cfgsram_1` | 6 | 6.5688 | configuration cell for gate loads: two cross-coupled inverters written from D and D_N through NMOS access devices while GATE is high; D and D_N a legal pair; Q and Q_N are the storage nodes |
 | `umtess__mux4pass_1` | 15 | 16.4220 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) through an NMOS pass tree, a level restorer with a keeper and an output inverter; S0/S0_N and S1/S1_N legal pairs |
 | `umtess__famirror_1` | 19 | 20.8012 | mirror full adder, SUM and COUT through output inverters; A, B and CIN on met1 |
 
 The mux stage is 0.389 of the area of `sky130_fd_sc_hd__mux2_1`, which also holds a
 select inverter and an output buffer. The latch is 0.656 of the area of
 `sky130_fd_sc_hd__dlxtp_1`, which buffers D and drives Q from an output inverter.
+The configuration cell is 0.438 of `dlxtp_1` and 0.667 of the latch.
 The switch mux is 0.729 of `sky130_fd_sc_hd__mux4_2` (22.52 um2). The mirror adder is
 1.039 of `sky130_fd_sc_hd__fa_1` (20.02 um2): 19 sites at our 2.38 um height against
 the kit's 16 at 2.72 um (`runs/area_central.md`).
+
+The configuration cell is six sites, one more than the plan's estimate: its two
+storage straps cross the one row of poly pads that fits between the diffusions, and
+each inner pad keeps li1 spacing from a strap (`doc/leaf_template.rst`). Its widths
+come from a sizing study of 18 variants at all 20 corners on the schematic
+(`runs/cfgsram_sizing.md`): 0.42 um access devices, 0.65 um pull-downs and 0.42 um
+pull-ups. On the extracted cell at all 20 corners (`make storage`,
+`runs/cfgsram_storage.md`):
+
+| figure | worst of 20 corners | row |
+|---|---|---|
+| write time, GATE at half supply to the later of Q and Q_N, through a 300 fF data line from an inverter with the hd inv_1's devices | 557 ps (ss_100C_1v60; 418 ps at tt_025C_1v80) | at most 1000 ps |
+| storage node excursion over 50 us with GATE low and D, D_N at the other levels | 5.4 mV (sf_n40C_1v95) | at most 100 mV |
+| least margin of a storage node to its switching point, driving a switch mux whose four data inputs toggle together | 567 mV (fs_100C_1v60) | at least 300 mV |
+| cells not at a valid level 1 us after a 1 us supply ramp from 0 | 0 | 0 |
+
+D and D_N each present up to 7.1 fF while a write flips the cell (its Liberty
+`capacitance`) and about 0.45 fF otherwise. GATE presents about 1.7 fF.
 
 The switch mux is slowest when it passes a 1 cold. At ss_n40C_1v60 its Liberty
 (`liberty/central_ss_n40C_1v60.lib`) gives up to 5.359 ns from a data input (A0 to
