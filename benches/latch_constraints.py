@@ -3,6 +3,7 @@ point a write at the table value stores at the lightest load and at max_capacita
 (and, for pulse width, of both values), and a write at SHORT of it fails in one of
 those cases at least."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -25,8 +26,8 @@ class BoundError(Exception):
     pass
 
 
-def read_points(path):
-    """Every setup and pulse width point of the latch in a Liberty file, with the loads
+def read_points(path, cell=CELL):
+    """Every setup and pulse width point of a latch in a Liberty file, with the loads
     to write at: [{kind, variants, gate_ns, data_ns, table_ns}], loads in pF. A setup
     point's variant is its D edge; a pulse width point is the greater of writing 0 and 1."""
     path = Path(path)
@@ -36,22 +37,22 @@ def read_points(path):
         library = liberty.read(path)
     except (liberty.LibertyError, ValueError, IndexError, KeyError) as error:
         raise BoundError(f"{path}: {error}") from None
-    cells = [cell for cell in library.cells if cell.name == CELL]
+    cells = [found for found in library.cells if found.name == cell]
     if len(cells) != 1:
-        raise BoundError(f"{path} holds {len(cells)} cells named {CELL}, not one")
+        raise BoundError(f"{path} holds {len(cells)} cells named {cell}, not one")
     outputs = [pin for pin in cells[0].pins if pin.name in ("Q", "Q_N")]
     if len(outputs) != 2 or any(not pin.max_capacitance or pin.max_capacitance <= 0
                                 for pin in outputs):
-        raise BoundError(f"{path}: Q and Q_N of {CELL} need a max_capacitance above 0")
+        raise BoundError(f"{path}: Q and Q_N of {cell} need a max_capacitance above 0")
     heaviest = min(pin.max_capacitance for pin in outputs)
 
     found = liberty.constraints(library)
     templates = {template.name: template for template in library.templates}
     points = []
-    setup = found.get((CELL, "D", "GATE", "setup_falling"))
-    pulse = found.get((CELL, "GATE", "GATE", "min_pulse_width"))
+    setup = found.get((cell, "D", "GATE", "setup_falling"))
+    pulse = found.get((cell, "GATE", "GATE", "min_pulse_width"))
     if setup is None or pulse is None:
-        raise BoundError(f"{path}: {CELL} needs a setup_falling of D and a min_pulse_width of "
+        raise BoundError(f"{path}: {cell} needs a setup_falling of D and a min_pulse_width of "
                          "GATE, both against GATE")
     for kind, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
         table = setup.get(kind)
@@ -123,7 +124,10 @@ def simulate(prober, points, loads):
     return results
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Judge a latch's setup and pulse width in Liberty.")
+    parser.add_argument("--cell", default=CELL)
+    cell = parser.parse_args(argv).cell
     try:
         corner = config.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
                                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
@@ -137,12 +141,12 @@ def main():
         return 2
 
     try:
-        points, loads = read_points(corner.lib)
-        latch = latches.Latch(CELL)
+        points, loads = read_points(corner.lib, cell)
+        latch = latches.Latch(cell)
         if not header.is_file():
             raise BoundError(f"there is no header {header}")
         with latches.prober_on(latch, netlist, None, corner, folder,
-                               f"{CELL} constraints against Liberty", header) as prober:
+                               f"{cell} constraints against Liberty", header) as prober:
             results = simulate(prober, points, loads)
         failing, loose = verdict(results)
     except (BoundError, CharacteriseError, DeckError, config.ConfigError, measure.MeasureError,

@@ -132,3 +132,15 @@ def test_pulse_width_is_written_with_both_values(monkeypatch):
     results = bench.simulate(None, [pulse], (0.0005, 0.004))
     assert set(results[0][1]) == {(0, 0.0005), (0, 0.004), (1, 0.0005), (1, 0.004)}
     assert len(offsets) == 8
+
+
+def test_the_configuration_cell_is_read_by_name():
+    points, loads = bench.read_points(ROOT / "liberty" / "central_tt_025C_1v80.lib", "umtess__cfgsram_1")
+    assert loads == (0.0005, 0.004)
+    assert len([p for p in points if p["kind"] == "setup"]) == 18
+    assert len([p for p in points if p["kind"] == "pulse"]) == 3
+
+
+def test_a_cell_the_liberty_lacks_fails():
+    with pytest.raises(bench.BoundError, match="0 cells named nocell"):
+        bench.read_points(ROOT / "liberty" / "central_tt_025C_1v80.lib", "nocell")
