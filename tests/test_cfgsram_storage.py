@@ -226,7 +226,8 @@ def test_a_missing_kit_fails(monkeypatch, tmp_path):
 
 def rows():
     config = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())
-    return [row for row in config["spec"] if row["figure"].startswith("cfgsram_")], config
+    storage = {f"cfgsram_{deck}" for deck in bench.FIGURES}
+    return [row for row in config["spec"] if row["figure"].split(".")[0] in storage], config
 
 
 def test_rows_hold_the_commands_limits():
