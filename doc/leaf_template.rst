@@ -282,6 +282,18 @@ width of the cell does not change. The script also draws every NMOS at 0.65 um a
 PMOS at 0.5 um in the same six sites (``tests/test_draw.py``), and a copy drawn so was
 clean in signoff's drc check when run by hand.
 
+The Liberty has a latch group with GATE as enable and D as data, and D_N has its own
+arcs, capacitance and internal power. Every characterisation run drives D_N as the
+exact complement of D, so an edge of D_N is the same transient as the opposite edge of
+D: D_N to Q is negative unate with D to Q's delays, and D_N's setup and hold for a
+rising edge are D's for a falling one, taken from the same bisection. D's and D_N's
+``capacitance`` (7.1 fF at tt_025C_1v80) is the charge of a write that flips the cell
+over the swing, the worst state, which is what a data line sees; an edge that does not
+write draws about 0.45 fF. Setup and pulse width follow the latch's definition (the
+worse of 0.5 fF and 4 fF on Q and Q_N), so the ``cfgsram_constraints`` rows judge them
+at every table point. The Verilog model stores D while GATE is high and D differs from
+D_N, stores x when they are equal or unknown, and holds while GATE is low.
+
 Switch mux
 ----------
 
