@@ -135,6 +135,22 @@ pull-ups. On the extracted cell at all 20 corners (`make storage`,
 D and D_N each present up to 7.1 fF while a write flips the cell (its Liberty
 `capacitance`) and about 0.45 fF otherwise. GATE presents about 1.7 fF.
 
+Q and Q_N of the latch and of the configuration cell are both nodes of the storage
+loop, and each cell drives Q from Q_N's node or the other way round, so the load on one
+output moves the other's edges. Every delay table puts the same load on both outputs,
+as signoff's arcs check does. The tables hold within signoff's 5% or 2 ps only while
+the other output carries the same load to within 0.15 fF for the latch and 0.25 fF for
+the configuration cell (`benches/latch_other_load.py`, `runs/latch_other_load.md`,
+`runs/latch_other_load_umtess__cfgsram_1.md`). With the other output open or at its
+4 fF max_capacitance, D to Q is up to 76% slower or 39% faster than the latch's table
+at ss_n40C_1v60, and up to 40% slower or 30% faster than the configuration cell's. A
+table that is too slow hides hold violations and one that is too fast hides setup
+violations, and no one table is safe for both, so `signoff/pending` lists this. Load
+Q and Q_N equally where their timing matters; otherwise time the cells with
+`set_timing_derate -early -cell_delay 0.56` and `-late -cell_delay 1.64` on
+`umtess__cfglatch_1`, and 0.71 and 1.44 on `umtess__cfgsram_1`. The tile's
+configuration paths carry no timing, because they are written before use.
+
 The switch mux is slowest when it passes a 1 cold. At ss_n40C_1v60 its Liberty
 (`liberty/central_ss_n40C_1v60.lib`) gives up to 5.359 ns from a data input (A0 to
 X rising, 0.01 ns input transition, 32 fF) and 6.264 ns from a select (S0 or S0_N
