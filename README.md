@@ -112,7 +112,7 @@ every corner from the `values.csv` of a `signoff run` (`runs/latch_signoff.md`).
 The mux stage is 0.389 of the area of `sky130_fd_sc_hd__mux2_1`, which also holds a
 select inverter and an output buffer. The latch is 0.656 of the area of
 `sky130_fd_sc_hd__dlxtp_1`, which buffers D and drives Q from an output inverter.
-The configuration cell is 0.438 of `dlxtp_1` and 0.667 of the latch.
+The configuration cell is 0.437 of `dlxtp_1` and 0.667 of the latch.
 The switch mux is 0.729 of `sky130_fd_sc_hd__mux4_2` (22.52 um2). The mirror adder is
 1.039 of `sky130_fd_sc_hd__fa_1` (20.02 um2): 19 sites at our 2.38 um height against
 the kit's 16 at 2.72 um (`runs/area_central.md`).
