@@ -105,7 +105,7 @@ every corner from the `values.csv` of a `signoff run` (`runs/latch_signoff.md`).
 | `umtess__fill_2` | 2 | 2.1896 | rails, well and implants |
 | `umtess__mux2tg_1` | 4 | 4.3792 | X = S ? A1 : A0, two transmission gates, S and S_N a legal pair with arcs from both, unbuffered (`dont_use`) |
 | `umtess__cfglatch_1` | 9 | 9.8532 | static latch, transparent while GATE is high, Q and Q_N both nodes of the storage loop, rated for 4 fF on each output |
-| `umtess__cfgsram_1` | 6 | 6.5688 | configuration cell for gate loads: two cross-coupled inverters written from D and D_N through NMOS access devices while GATE is high; D and D_N a legal pair; Q and Q_N are the storage nodes |
+| `umtess__cfgsram_1` | 6 | 6.5688 | configuration cell for gate loads: two cross-coupled inverters written from D and D_N through NMOS access devices while GATE is high; D and D_N a legal pair; Q and Q_N are the storage nodes. Over 20 corners: writes within 557 ps, holds within 5.4 mV for 50 us, keeps 567 mV to its switching point under a switch mux (`runs/cfgsram_storage.md`) |
 | `umtess__mux4pass_1` | 15 | 16.4220 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) through an NMOS pass tree, a level restorer with a keeper and an output inverter; S0/S0_N and S1/S1_N legal pairs |
 | `umtess__famirror_1` | 19 | 20.8012 | mirror full adder, SUM and COUT through output inverters; A, B and CIN on met1 |
 
