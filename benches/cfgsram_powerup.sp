@@ -4,10 +4,10 @@ cfgsram_powerup: the supply ramps from 0 to vdd in 1 us with both storage nodes 
 vpwr vpwr 0 pwl(0 0 1u {vdd})
 vgnd vgnd 0 0
 
-* CELL, Q AND Q_N EACH WITH A SELECT GATE
+* CELL, Q AND Q_N EACH AT THE RATED 8 FF
 xdut vgnd vgnd vgnd q q_n vgnd vgnd vpwr vpwr umtess__cfgsram_1
-cq q 0 5f
-cqn q_n 0 5f
+cq q 0 8f
+cqn q_n 0 8f
 
 .ic v(q)=0 v(q_n)=0
 

@@ -9,13 +9,13 @@ vgate gate 0 pwl(0 {vdd} 10n {vdd} 11n 0)
 vdlow dlow 0 pwl(0 0 15n 0 15.1n {vdd})
 vdhigh dhigh 0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
 
-* CELLS, Q AND Q_N EACH WITH A SELECT GATE
+* CELLS, Q AND Q_N EACH AT THE RATED 8 FF
 xzero dlow dhigh gate qzero qnzero vgnd vgnd vpwr vpwr umtess__cfgsram_1
 xone dhigh dlow gate qone qnone vgnd vgnd vpwr vpwr umtess__cfgsram_1
-cqzero qzero 0 5f
-cqnzero qnzero 0 5f
-cqone qone 0 5f
-cqnone qnone 0 5f
+cqzero qzero 0 8f
+cqnzero qnzero 0 8f
+cqone qone 0 8f
+cqnone qnone 0 8f
 
 .control
 set num_threads=1

@@ -10,8 +10,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import mux4pass_margin as margin                    # noqa: E402
+from umtess.cells import cfgsram                    # noqa: E402
+from umtess.draw import DrawError                   # noqa: E402
+from umtess.rules import load_rules                 # noqa: E402
 
 ROOT = margin.ROOT
+RULES = load_rules()
 CELL = "umtess__cfgsram_1"
 SCHEMATIC = ROOT / "cdl" / f"{CELL}.cdl"
 MUX = ROOT / "cdl" / f"{margin.CELL}.cdl"
@@ -24,7 +28,6 @@ BENCHES = ROOT / "benches"
 ACCESS = (0.42, 0.5, 0.65)          # um
 PULL_DOWN = (0.42, 0.5, 0.65)
 PULL_UP = (0.42, 0.55)
-PULL_UP_IN_SITES = 0.5              # widest PMOS the 6-site layout holds
 HOLD = "5e-6"                       # s, the shortened retention hold
 ROLES = ("access", "pull_down", "pull_up")
 PARAMETERS = {"access": "wa", "pull_down": "wn", "pull_up": "wp"}
@@ -55,7 +58,13 @@ def label(variant):
 
 
 def fits(variant):
-    return variant["pull_up"] <= PULL_UP_IN_SITES
+    """Whether the cell's own script draws the variant in its sites."""
+    try:
+        cfgsram.draw(RULES, access_width=variant["access"], pull_down_width=variant["pull_down"],
+                     pull_up_width=variant["pull_up"])
+    except DrawError:
+        return False
+    return True
 
 
 # SCHEMATIC
@@ -257,7 +266,7 @@ def device_width(variant):
 
 def choose(summaries):
     """The qualifying variant with the least GATE plus D capacitance (to 0.01 fF), then
-    the one whose PMOS fits the 6 sites, then the greatest least hold margin."""
+    the one that the cell script draws in its sites, then the greatest least hold margin."""
     qualified = [entry for entry in summaries if entry["qualifies"]]
     if not qualified:
         return None
@@ -304,10 +313,11 @@ def report(summaries, pick, command, seconds, extracted=None):
              "the swing, the greater of both stored values and both edges.", "",
              "A variant qualifies when it stores every write and flips nowhere at all 20 "
              "corners. Among those, the pick has the least GATE plus D capacitance, its worst "
-             "corner, compared to 0.01 fF. Then comes area: the 6-site layout holds NMOS up "
-             f"to 0.65 um and PMOS up to {PULL_UP_IN_SITES} um, so a 0.55 um PMOS needs a "
-             "wider cell. Variants still equal differ in no capacitance or area of the cell, "
-             "so the one with the greatest least hold margin is taken.",
+             "corner, compared to 0.01 fF. Then comes area: a variant fits when the cell's "
+             "script (`umtess/cells/cfgsram.py`) draws it in the cell's sites, which holds "
+             "every PMOS of the study and every NMOS pair whose pull-downs are at least as "
+             "wide as its access devices. Variants still equal differ in no capacitance or "
+             "area of the cell, so the one with the greatest least hold margin is taken.",
              ""]
     if pick is None:
         lines += ["No variant qualifies.", ""]

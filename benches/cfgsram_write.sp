@@ -20,10 +20,10 @@ xdnn d_n dnin vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 cd d 0 {cline}
 cdn d_n 0 {cline}
 
-* CELL, Q AND Q_N EACH WITH A SELECT GATE
+* CELL, Q AND Q_N EACH AT THE RATED 8 FF
 xdut d d_n gate q q_n vgnd vgnd vpwr vpwr umtess__cfgsram_1
-cq q 0 5f
-cqn q_n 0 5f
+cq q 0 8f
+cqn q_n 0 8f
 
 * START FROM A STORED 1, SO THE FIRST WRITE IS 1 TO 0
 .ic v(q)={vdd} v(q_n)=0

@@ -378,7 +378,7 @@ The review found no fault in the switch mux selects: with all four data inputs o
 switch mux toggling together, the select node kept 592 mV from its switching point at
 every corner. Spec rows ``cfgsram_disturb_flips`` and ``cfgsram_disturb_margin`` hold
 that case on the extracted cell at the three corners of the configuration, and
-``make storage`` at all 20 corners of the operating range. The drawn cell keeps 567 mV
+``make storage`` at all 20 corners of the operating range. The drawn cell keeps 571 mV
 at worst (fs_100C_1v60), against the row's 300 mV (``runs/cfgsram_storage.md``).
 
 Configuration cell width

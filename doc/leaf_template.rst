@@ -273,25 +273,30 @@ The spots that ``umtess/access.py`` chooses together are all on the met1 track a
      - 0.51
 
 The widths come from the sizing study (``benches/cfgsram_sizing.py``, report in
-``runs/cfgsram_sizing.md``): 0.42 um access devices, 0.65 um pull-downs and 0.42 um
+``runs/cfgsram_sizing.md``): 0.42 um access devices, 0.65 um pull-downs and 0.55 um
 pull-ups, all at 0.15 um length. The NMOS diffusion therefore steps from 0.42 to
 0.65 um between an access gate and its pull-down. The step keeps poly.7 (0.25 um)
 from the pull-down gate and poly.4 from the access gate's endcap, so the two pull-down
 gates sit 0.045 um closer to the middle than a shared contact would put them; the
-width of the cell does not change. The script also draws every NMOS at 0.65 um and the
-PMOS at 0.5 um in the same six sites (``tests/test_draw.py``), and a copy drawn so was
-clean in signoff's drc check when run by hand.
+width of the cell does not change. The script draws every NMOS up to 0.65 um with
+pull-downs at least as wide as the access devices, and PMOS up to 0.565 um, where the
+PMOS endcap reaches poly.2/2 from the top edge, all in the same six sites
+(``tests/test_draw.py``). A copy drawn with every NMOS at 0.65 um and PMOS at 0.5 um
+was clean in signoff's drc check when run by hand; wider PMOS than the drawn 0.55 um
+were not run through it.
 
 The Liberty has a latch group with GATE as enable and D as data, and D_N has its own
 arcs, capacitance and internal power. Every characterisation run drives D_N as the
 exact complement of D, so an edge of D_N is the same transient as the opposite edge of
 D: D_N to Q is negative unate with D to Q's delays, and D_N's setup and hold for a
 rising edge are D's for a falling one, taken from the same bisection. D's and D_N's
-``capacitance`` (7.1 fF at tt_025C_1v80) is the charge of a write that flips the cell
+``capacitance`` (7.3 fF at tt_025C_1v80) is the charge of a write that flips the cell
 over the swing, the worst state, which is what a data line sees; an edge that does not
-write draws about 0.45 fF. Setup and pulse width follow the latch's definition (the
-worse of 0.5 fF and 4 fF on Q and Q_N), so the ``cfgsram_constraints`` rows judge them
-at every table point. The Verilog model stores D while GATE is high and D differs from
+write draws about 0.45 fF. Q and Q_N are rated for 8 fF each (``max_capacitance``), a
+switch mux select pin of 3.2 fF and its wire; one select net of the routed block
+carries 5.8 fF. Setup and pulse width follow the latch's definition, the worse of 0.5 fF and
+the rating on Q and Q_N, so the ``cfgsram_constraints`` rows judge them at every table
+point. The Verilog model stores D while GATE is high and D differs from
 D_N, stores x when they are equal or unknown, and holds while GATE is low.
 
 Switch mux

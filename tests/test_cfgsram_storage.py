@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 import sys
 import tomllib
 
@@ -282,7 +284,7 @@ def test_schematic_widths_become_one_parameter_for_each_role():
     text = sizing.parameterised()
     assert text.count("w={wa}") == 2 and text.count("w={wn}") == 2 and text.count("w={wp}") == 2
     assert sizing.widths(sizing.SCHEMATIC) == {"access": 0.42, "pull_down": 0.65,
-                                               "pull_up": 0.42}
+                                               "pull_up": 0.55}
 
 
 def test_a_cell_netlist_with_an_unknown_device_or_mixed_widths_fails(tmp_path):
@@ -331,7 +333,7 @@ def entry(load, pull_up, margin_mv, qualifies=True, pull_down=0.42):
 @pytest.mark.parametrize("reverse", [False, True])
 @pytest.mark.parametrize("entries, chosen", [
     ([entry(1.07, 0.42, 400), entry(1.28, 0.42, 500)], 0),
-    ([entry(1.07, 0.55, 500), entry(1.07, 0.42, 400)], 1),
+    ([entry(1.07, 0.6, 500), entry(1.07, 0.42, 400)], 1),
     ([entry(1.071, 0.42, 499, pull_down=0.65), entry(1.07, 0.42, 434)], 0),
     ([entry(1.07, 0.42, 434), entry(1.06, 0.42, 420)], 1),
     ([entry(1.00, 0.42, 600, qualifies=False), entry(1.65, 0.42, 400)], 1),
@@ -341,6 +343,16 @@ def test_pick_is_least_load_then_fitting_then_greatest_margin(entries, chosen, r
     if reverse:
         entries = entries[::-1]
     assert sizing.choose(entries) is expected
+
+
+@pytest.mark.parametrize("access, pull_down, pull_up, drawn", [
+    (0.42, 0.65, 0.565, True),
+    (0.42, 0.65, 0.57, False),
+    (0.5, 0.5, 0.42, True),
+    (0.5, 0.42, 0.42, False),
+])
+def test_a_variant_fits_where_the_cell_script_draws_it(access, pull_down, pull_up, drawn):
+    assert sizing.fits({"access": access, "pull_down": pull_down, "pull_up": pull_up}) is drawn
 
 
 def test_no_qualifying_variant_is_no_pick():
@@ -358,8 +370,9 @@ def test_a_failure_at_any_corner_disqualifies():
 
 
 # THE EXTRACTED CELL
-# One corner of make storage, and the same cell with its pull-up PMOS open: a stored 1
-# is then held by nothing, and leaks away in the 50 us hold.
+# One corner of make storage on the drawn cell, and the retention deck on the schematic
+# as drawn and with the planted fault cfgsram_pull_ups_open, which leaves a stored 1
+# held by nothing in the 50 us hold.
 
 def extracted_or_fail():
     netlists = [bench.EXTRACTED, bench.MUX_EXTRACTED]
@@ -377,16 +390,29 @@ def test_the_extracted_cell_passes_at_a_configuration_corner(tmp_path):
     assert set(result["figures"]) >= set(bench.LIMITS)
 
 
-def test_an_open_pull_up_fails_retention(tmp_path):
-    cell, mux = extracted_or_fail()
-    lines = cell.read_text().splitlines()
-    pull_ups = [line for line in lines if line.startswith("X") and "pfet" in line]
-    assert len(pull_ups) == 2
-    broken = tmp_path / "open_pull_up.spice"
-    broken.write_text("\n".join(line for line in lines if line not in pull_ups) + "\n")
+def schematic_copy(folder, fault=None):
+    copy = folder / "copy"
+    (copy / "cdl").mkdir(parents=True)
+    source = ROOT / "cdl" / "umtess__cfgsram_1.cdl"
+    shutil.copy(source, copy / "cdl")
+    if fault:
+        patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+        assert re.search("deliberate test bug", patch.read_text().split("\n", 1)[0], re.I)
+        subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy,
+                       check=True, capture_output=True, timeout=60)
+        assert (copy / "cdl" / source.name).read_text() != source.read_text()
+    return copy / "cdl" / source.name
+
+
+@pytest.mark.parametrize("fault", [None, "cfgsram_pull_ups_open"])
+def test_open_pull_ups_fail_retention_and_the_drawn_schematic_holds(tmp_path, fault):
+    _, mux = extracted_or_fail()
+    cell = schematic_copy(tmp_path, fault)
     corner = next(c for c in bench.margin.corners() if c["name"] == "ss_100C_1v60")
     decks = {"retention": (bench.BENCHES / "cfgsram_retention.sp").read_text()}
-    result = bench.run_corner(corner, decks, [broken, mux], bench.os.environ["PDK_ROOT"],
-                              tmp_path)
+    result = bench.run_corner(corner, decks, [cell, mux], bench.os.environ["PDK_ROOT"],
+                              tmp_path / "run")
     failing = {reason.split()[0] for reason in result["reasons"]}
-    assert "retention.excursion_mv" in failing
+    retention = {name for name in failing if name.startswith("retention.")}
+    assert retention == ({"retention.excursion_mv"} if fault else set())
+    assert "retention.excursion_mv" in result["figures"]

@@ -158,13 +158,25 @@ def test_cfgsram_gates_have_the_schematic_widths():
     found = boxes_um(gates(d))
     assert all(round(x1 - x0, 4) == 0.15 for x0, y0, x1, y1 in found)
     widths = sorted(round(y1 - y0, 4) for x0, y0, x1, y1 in found)
-    assert widths == [0.42, 0.42, 0.42, 0.42, 0.65, 0.65]
+    assert widths == [0.42, 0.42, 0.55, 0.55, 0.65, 0.65]
 
 
 def test_cfgsram_draws_the_widest_devices_of_its_sizing_study_in_six_sites():
     from umtess.cells import cfgsram
-    d = cfgsram.draw(load_rules(), access_width=0.65, pull_down_width=0.65, pull_up_width=0.5)
+    d = cfgsram.draw(load_rules(), access_width=0.65, pull_down_width=0.65, pull_up_width=0.565)
     assert d.sites == cfgsram.SITES
+
+
+def test_cfgsram_refuses_a_pmos_whose_endcap_reaches_the_row_above():
+    from umtess.cells import cfgsram
+    with pytest.raises(DrawError, match="PMOS endcap"):
+        cfgsram.draw(load_rules(), pull_up_width=0.57)
+
+
+def test_cfgsram_refuses_access_devices_wider_than_the_pull_downs():
+    from umtess.cells import cfgsram
+    with pytest.raises(DrawError, match="steps up from the access devices"):
+        cfgsram.draw(load_rules(), access_width=0.5, pull_down_width=0.42)
 
 
 def test_cfgsram_refuses_an_nmos_past_the_implant_band():

@@ -464,3 +464,21 @@ def test_guard_band_makes_every_bound_later(bound, expected):
 
 def test_guard_band_keeps_the_order_of_bounds():
     assert latch.guarded(-0.06) < latch.guarded(-0.05) < latch.guarded(0.05) < latch.guarded(0.06)
+
+
+# OUTPUT RATING
+
+def test_the_configuration_cell_is_rated_for_a_select_pin_and_its_wire():
+    sram = latch.Latch("umtess__cfgsram_1")
+    assert sram.max_capacitance == 0.008
+    assert sram.constraint_loads == (0.0005, 0.008)
+    assert latch.Latch("umtess__cfglatch_1").constraint_loads == (0.0005, latch.MAX_CAPACITANCE)
+
+
+def test_a_rating_off_the_load_index_is_refused(monkeypatch):
+    import dataclasses
+    from umtess.cells import CELLS
+    monkeypatch.setitem(CELLS, "umtess__cfgsram_1",
+                        dataclasses.replace(CELLS["umtess__cfgsram_1"], max_capacitance=0.006))
+    with pytest.raises(latch.CharacteriseError, match="not a load of the tables"):
+        latch.Latch("umtess__cfgsram_1")

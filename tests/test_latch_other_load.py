@@ -39,10 +39,11 @@ def test_pins_of_the_latch():
     assert bench.other(LATCH, "Q") == "Q_N" and bench.other(LATCH, "Q_N") == "Q"
 
 
-# The 6-transistor cell gets its entry in umtess.cells with its Liberty; until then its
-# description is made here from its module's constants.
+# A description of the 6-transistor cell made from its module's constants, as its
+# entry in umtess.cells is.
 SRAM = Cell(cfgsram.NAME, cfgsram.draw, cfgsram.PORTS, inputs=cfgsram.INPUTS,
-            outputs=cfgsram.OUTPUTS, legal=cfgsram.LEGAL, latch=cfgsram.LATCH)
+            outputs=cfgsram.OUTPUTS, legal=cfgsram.LEGAL, latch=cfgsram.LATCH,
+            max_capacitance=cfgsram.MAX_CAPACITANCE)
 
 
 def test_pins_of_the_sram_cell_drive_d_n_too():

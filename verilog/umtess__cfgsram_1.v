@@ -39,17 +39,17 @@ module umtess__cfgsram_1 (
   not (Q_N, stored);
 
   specify
-    (D => Q) = (0.175, 0.115);
-    (D => Q_N) = (0.175, 0.115);
-    (D_N => Q) = (0.175, 0.115);
-    (D_N => Q_N) = (0.175, 0.115);
-    (posedge GATE => (Q +: D)) = (0.172, 0.109);
-    (posedge GATE => (Q_N : D)) = (0.172, 0.109);
-    $setuphold(negedge GATE, negedge D, 0.253, -0.089);
-    $setuphold(negedge GATE, negedge D_N, 0.253, -0.088);
-    $setuphold(negedge GATE, posedge D, 0.253, -0.088);
-    $setuphold(negedge GATE, posedge D_N, 0.253, -0.089);
-    $width(posedge GATE, 0.250);
+    (D => Q) = (0.177, 0.120);
+    (D => Q_N) = (0.176, 0.120);
+    (D_N => Q) = (0.177, 0.120);
+    (D_N => Q_N) = (0.176, 0.120);
+    (posedge GATE => (Q +: D)) = (0.174, 0.116);
+    (posedge GATE => (Q_N : D)) = (0.174, 0.116);
+    $setuphold(negedge GATE, negedge D, 0.295, -0.089);
+    $setuphold(negedge GATE, negedge D_N, 0.295, -0.088);
+    $setuphold(negedge GATE, posedge D, 0.295, -0.088);
+    $setuphold(negedge GATE, posedge D_N, 0.295, -0.089);
+    $width(posedge GATE, 0.291);
   endspecify
 endmodule
 `default_nettype wire

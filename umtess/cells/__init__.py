@@ -19,6 +19,7 @@ class Cell:
     latch: dict | None = None   # enable, data_in and any data_in_n of a latch; its outputs name IQ and IQN
     settle_ns: float | None = None  # output settling after an edge where the default is short
     opposite_sides: bool = False    # arcs only from the side state that pulls against the path
+    max_capacitance: float | None = None    # pF on each output of a latch, where not the default
 
 
 CELLS = {
@@ -30,7 +31,8 @@ CELLS = {
                       buffered=False),
     cfglatch.NAME: Cell(cfglatch.NAME, cfglatch.draw, cfglatch.PORTS, inputs=cfglatch.INPUTS,
                         outputs=cfglatch.OUTPUTS, latch=cfglatch.LATCH),
-    cfgsram.NAME: Cell(cfgsram.NAME, cfgsram.draw, cfgsram.PORTS, inputs=cfgsram.INPUTS, outputs=cfgsram.OUTPUTS, legal=cfgsram.LEGAL, latch=cfgsram.LATCH),
+    cfgsram.NAME: Cell(cfgsram.NAME, cfgsram.draw, cfgsram.PORTS, inputs=cfgsram.INPUTS, outputs=cfgsram.OUTPUTS, legal=cfgsram.LEGAL, latch=cfgsram.LATCH,
+                       max_capacitance=cfgsram.MAX_CAPACITANCE),
     mux4pass.NAME: Cell(mux4pass.NAME, mux4pass.draw, mux4pass.PORTS, inputs=mux4pass.INPUTS,
                         outputs=mux4pass.OUTPUTS, legal=mux4pass.LEGAL,
                         settle_ns=mux4pass.SETTLE_NS, opposite_sides=True),

@@ -9,11 +9,12 @@ INPUTS = ("D", "D_N", "GATE")
 OUTPUTS = {"Q": "IQ", "Q_N": "IQN"}
 LATCH = {"enable": "GATE", "data_in": "D", "data_in_n": "D_N"}
 LEGAL = "D ^ D_N"
+MAX_CAPACITANCE = 0.008     # pF on Q and on Q_N: a switch mux select pin (3.2 fF) and its wire
 
 # DEVICE WIDTHS (um), as in the schematic and chosen by benches/cfgsram_sizing.py
 ACCESS_WIDTH = 0.42
 PULL_DOWN_WIDTH = 0.65
-PULL_UP_WIDTH = 0.42
+PULL_UP_WIDTH = 0.55
 
 # The NMOS row runs D [GATE] Q [Q_N] VGND [Q] Q_N [GATE] D_N and the PMOS row
 # Q [Q_N] VPWR [Q] Q_N on the same two inner gate columns. Q and Q_N join their
@@ -49,6 +50,9 @@ def draw(rules, layout=None, access_width=ACCESS_WIDTH, pull_down_width=PULL_DOW
     landing_narrow = half + r["m1.4"]
     if min(access_width, pull_down_width, pull_up_width) < r["difftap.2"]:
         raise DrawError(f"{NAME}: channel width below difftap.2")
+    if access_width > pull_down_width + 1e-9:
+        raise DrawError(f"{NAME}: the NMOS row steps up from the access devices to the "
+                        "pull-downs, not down")
     nmos_width = max(access_width, pull_down_width)
     pmos_width = pull_up_width
 

@@ -37,6 +37,8 @@ CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 # max_capacitance is 4 fF, one LUT leaf (2.6 fF) and its wire. Setup grows steeply with
 # the load on Q (runs/latch_setup_load.md), so a larger limit would give setup times far
 # above what a lightly loaded latch needs.
+# A cell may set its own limit, such as the configuration cell, whose outputs carry a
+# switch mux select pin and its wire.
 MAX_CAPACITANCE = LOADS[3]      # pF
 CONSTRAINT_LOADS = (LOADS[0], MAX_CAPACITANCE)
 
@@ -91,6 +93,11 @@ class Latch:
         if not {"enable", "data_in"} <= keys <= {"enable", "data_in", "data_in_n"}:
             raise CharacteriseError(f"{name}: the latch names {', '.join(sorted(keys))}, not "
                                     "enable, data_in and at most data_in_n")
+        self.max_capacitance = description.max_capacitance or MAX_CAPACITANCE
+        if self.max_capacitance not in LOADS:
+            raise CharacteriseError(f"{name}: max_capacitance {self.max_capacitance} pF is not a "
+                                    "load of the tables")
+        self.constraint_loads = (LOADS[0], self.max_capacitance)
         self.data = description.latch["data_in"]
         self.enable = description.latch["enable"]
         self.data_n = description.latch.get("data_in_n")
@@ -632,7 +639,7 @@ def constraints(prober, where):
                         bound(prober, edge, gate_ns, data_ns, load,
                               f"{where}: {kind} of {latch.data} {edge}, {latch.enable} "
                               f"{gate_ns} ns, {latch.data} {data_ns} ns, load {load} pF")
-                        for load in CONSTRAINT_LOADS)))
+                        for load in latch.constraint_loads)))
                 rows.append(row)
             found[(kind, edge)] = rows
     widths = []
@@ -640,7 +647,7 @@ def constraints(prober, where):
         written = [pulse_bound(prober, value, gate_ns, load,
                                f"{where}: pulse width writing {value}, {latch.enable} "
                                f"{gate_ns} ns, load {load} pF")
-                   for load in CONSTRAINT_LOADS for value in (0, 1)]
+                   for load in latch.constraint_loads for value in (0, 1)]
         widths.append(guarded(greatest_width(written)))
     found["pulse"] = widths
     return found
@@ -778,7 +785,7 @@ def assemble(name, latch, vdd, results, leakage, found):
 
     # OUTPUTS
     for output, function in latch.outputs.items():
-        entry = liberty.Pin(output, "output", function=function, max_capacitance=MAX_CAPACITANCE,
+        entry = liberty.Pin(output, "output", function=function, max_capacitance=latch.max_capacitance,
                             **related)
         for pin in latch.inputs:
             tables = {}

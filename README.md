@@ -105,7 +105,7 @@ every corner from the `values.csv` of a `signoff run` (`runs/latch_signoff.md`).
 | `umtess__fill_2` | 2 | 2.1896 | rails, well and implants |
 | `umtess__mux2tg_1` | 4 | 4.3792 | X = S ? A1 : A0, two transmission gates, S and S_N a legal pair with arcs from both, unbuffered (`dont_use`) |
 | `umtess__cfglatch_1` | 9 | 9.8532 | static latch, transparent while GATE is high, Q and Q_N both nodes of the storage loop, rated for 4 fF on each output |
-| `umtess__cfgsram_1` | 6 | 6.5688 | configuration cell for gate loads: two cross-coupled inverters written from D and D_N through NMOS access devices while GATE is high; D and D_N a legal pair; Q and Q_N are the storage nodes. Over 20 corners: writes within 557 ps, holds within 5.4 mV for 50 us, keeps 567 mV to its switching point under a switch mux (`runs/cfgsram_storage.md`) |
+| `umtess__cfgsram_1` | 6 | 6.5688 | configuration cell for gate loads: two cross-coupled inverters written from D and D_N through NMOS access devices while GATE is high; D and D_N a legal pair; Q and Q_N are the storage nodes. Over 20 corners: writes within 643 ps, holds within 4.0 mV for 50 us, keeps 571 mV to its switching point under a switch mux (`runs/cfgsram_storage.md`) |
 | `umtess__mux4pass_1` | 15 | 16.4220 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) through an NMOS pass tree, a level restorer with a keeper and an output inverter; S0/S0_N and S1/S1_N legal pairs |
 | `umtess__famirror_1` | 19 | 20.8012 | mirror full adder, SUM and COUT through output inverters; A, B and CIN on met1 |
 
@@ -121,18 +121,19 @@ The configuration cell is six sites, one more than the plan's estimate: its two
 storage straps cross the one row of poly pads that fits between the diffusions, and
 each inner pad keeps li1 spacing from a strap (`doc/leaf_template.rst`). Its widths
 come from a sizing study of 18 variants at all 20 corners on the schematic
-(`runs/cfgsram_sizing.md`): 0.42 um access devices, 0.65 um pull-downs and 0.42 um
-pull-ups. On the extracted cell at all 20 corners (`make storage`,
-`runs/cfgsram_storage.md`):
+(`runs/cfgsram_sizing.md`): 0.42 um access devices, 0.65 um pull-downs and 0.55 um
+pull-ups. Q and Q_N are rated for 8 fF each, a switch mux select pin and its wire, and
+the write, retention and power-up benches load them so. On the extracted cell at all
+20 corners (`make storage`, `runs/cfgsram_storage.md`):
 
 | figure | worst of 20 corners | row |
 |---|---|---|
-| write time, GATE at half supply to the later of Q and Q_N, through a 300 fF data line from an inverter with the hd inv_1's devices | 557 ps (ss_100C_1v60; 418 ps at tt_025C_1v80) | at most 1000 ps |
-| storage node excursion over 50 us with GATE low and D, D_N at the other levels | 5.4 mV (sf_n40C_1v95) | at most 100 mV |
-| least margin of a storage node to its switching point, driving a switch mux whose four data inputs toggle together | 567 mV (fs_100C_1v60) | at least 300 mV |
+| write time, GATE at half supply to the later of Q and Q_N, through a 300 fF data line from an inverter with the hd inv_1's devices | 643 ps (ss_100C_1v60; 483 ps at tt_025C_1v80, `runs/cfgsram_signoff.md`) | at most 1000 ps |
+| storage node excursion over 50 us with GATE low and D, D_N at the other levels | 4.0 mV (ss_n40C_1v95) | at most 100 mV |
+| least margin of a storage node to its switching point, driving a switch mux whose four data inputs toggle together | 571 mV (fs_100C_1v60) | at least 300 mV |
 | cells not at a valid level 1 us after a 1 us supply ramp from 0 | 0 | 0 |
 
-D and D_N each present up to 7.1 fF while a write flips the cell (its Liberty
+D and D_N each present up to 7.3 fF while a write flips the cell (its Liberty
 `capacitance`) and about 0.45 fF otherwise. GATE presents about 1.7 fF.
 
 Q and Q_N of the latch and of the configuration cell are both nodes of the storage

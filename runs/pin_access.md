@@ -15,7 +15,7 @@ The block `umtess_pin_access` (`flow/pin_access/pin_access.v`) has four rows of 
 
 Sites 0 to 49 of each row hold one of the other four row cells in one orientation, in an order that changes from row to row, and the configuration cell `umtess__cfgsram_1` closes each row between two taps. Every cell abuts a tap on one side and another row cell or a tap on the other. Each of the five cells takes the four orientations that rows and flipping allow, and OpenROAD sees 20 unique instances with signal pins for pin access. Each of the 112 signal pins (20 of the mux stages, 16 of the latches, 20 of the configuration cells, 36 of the switch muxes and 20 of the adders) has a net of its own to a block port, so the router must reach all of them. The ports are placed by `place_pins` on met2 and met3 with its default spacing. The die is 42.78 um by 23.8 um with the core at (8.28 um, 7.14 um). A margin of one row and 6 sites, as in the earlier blocks, left `place_pins` too few positions (PPL-0024), so the margin is 18 sites and three rows.
 
-Every row has a tap at each end and one inside, and no more than 29 sites lie between two taps. The tap cells carry no signal pins and take no part in the check. Every diffusion lies within 7 um of the tap layer of a tap in its own row. The largest horizontal distance is 6.58 um (`u_fa_my` and `u_fa_r180`). It was measured by a scratch script, not kept, that read the placement from the routed DEF and the diff and tap shapes from the cells' GDS in `build/gds`, before the configuration cells were added. They lie between the taps at sites 49 and 56, 2.76 um apart, so no diffusion of theirs can be more than 2.76 um from a tap; that was read from the placement and not measured.
+Every row has a tap at each end and two inside, and no more than 29 sites lie between two taps. The tap cells carry no signal pins and take no part in the check. Every diffusion lies within 7 um of the tap layer of a tap in its own row. The largest horizontal distance is 6.58 um (`u_fa_my` and `u_fa_r180`). It was measured by a scratch script, not kept, that read the placement from the routed DEF and the diff and tap shapes from the cells' GDS in `build/gds`, before the configuration cells were added. They lie between the taps at sites 49 and 56, 2.76 um apart, so no diffusion of theirs can be more than 2.76 um from a tap; that was read from the placement and not measured.
 
 - LEF: the technology LEF `platforms/sky130hd/lef/sky130_fd_sc_hd.tlef` read from `$FLOW_HOME` at run time, then our site, tap and five row cell LEF from `build/lef`. The site needs no entry in the technology LEF.
 - Tracks: `platforms/sky130hd/make_tracks.tcl` of OpenROAD-flow-scripts, unchanged. The core starts on a multiple of the row height, so the cells sit on the same met1 track offsets as in the kit's rows, and on a multiple of the site width, so every site is centred on a met2 track.
