@@ -140,16 +140,17 @@ Q and Q_N of the latch and of the configuration cell are both nodes of the stora
 loop, and each cell drives Q from Q_N's node or the other way round, so the load on one
 output moves the other's edges. Every delay table puts the same load on both outputs,
 as signoff's arcs check does. The tables hold within signoff's 5% or 2 ps only while
-the other output carries the same load to within 0.15 fF for the latch and 0.25 fF for
-the configuration cell (`benches/latch_other_load.py`, `runs/latch_other_load.md`,
-`runs/latch_other_load_umtess__cfgsram_1.md`). With the other output open or at its
-4 fF max_capacitance, D to Q is up to 76% slower or 39% faster than the latch's table
-at ss_n40C_1v60, and up to 40% slower or 30% faster than the configuration cell's. A
-table that is too slow hides hold violations and one that is too fast hides setup
-violations, and no one table is safe for both, so `signoff/pending` lists this. Load
-Q and Q_N equally where their timing matters; otherwise time the cells with
+the other output carries the same load: to within 0.15 fF for the latch (0.2 fF
+already misses) and to within at least 0.25 fF, the widest step tried, for the
+configuration cell (`benches/latch_other_load.py`, `runs/latch_other_load.md`,
+`runs/latch_other_load_umtess__cfgsram_1.md`). With the other output open, a table
+lies up to 76% above the simulated delay for the latch and 65% for the configuration
+cell, which hides hold violations; with the other output at its max_capacitance (4 fF
+and 8 fF) a table lies up to 39% and 47% below it, which hides setup violations. No
+one table is safe for both, so `signoff/pending` lists this. Load Q and Q_N equally
+where their timing matters; otherwise time the cells with
 `set_timing_derate -early -cell_delay 0.56` and `-late -cell_delay 1.64` on
-`umtess__cfglatch_1`, and 0.71 and 1.44 on `umtess__cfgsram_1`. The tile's
+`umtess__cfglatch_1`, and 0.60 and 1.90 on `umtess__cfgsram_1`. The tile's
 configuration paths carry no timing, because they are written before use.
 
 The switch mux is slowest when it passes a 1 cold. At ss_n40C_1v60 its Liberty

@@ -4,7 +4,7 @@
 
 Both outputs of umtess__cfgsram_1 are nodes of its storage loop, so the load on one can move the other's edges. The characteriser puts the same load on Q and Q_N in every delay run. Signoff's arcs check simulates its grid point the same way and, where the table misses, again with the other output at the tables' first load and open, and it accepts a table within the span of those runs. This study times the arcs from D and GATE with the other output open, at the tables' first load (0.5 fF), at its max_capacitance and at the measured output's own load, and compares each delay with the Liberty table of the corner, interpolated bilinearly as OpenSTA does.
 
-The points are every grid entry and every middle between two entries: 13 input transitions from 0.01 to 1.5 ns and 13 loads from 0.5 to 32 fF on the measured output. The legal region holds the loads up to the measured output's max_capacitance (Q 4 fF, Q_N 4 fF), and the whole region every load of the tables. The stimulus, simulator options, models and netlist are the characteriser's, so a grid point at equal loads repeats the run behind its table entry.
+The points are every grid entry and every middle between two entries: 13 input transitions from 0.01 to 1.5 ns and 13 loads from 0.5 to 32 fF on the measured output. The legal region holds the loads up to the measured output's max_capacitance (Q 8 fF, Q_N 8 fF), and the whole region every load of the tables. The stimulus, simulator options, models and netlist are the characteriser's, so a grid point at equal loads repeats the run behind its table entry.
 
 The error is table less simulation. A table slower than the cell (above zero) hides hold violations, and a faster one (below zero) hides setup violations. A point is outside when it misses both 5% of the simulation and 2 ps, the bar of signoff's arcs check.
 
@@ -12,53 +12,53 @@ The error is table less simulation. A table slower than the cell (above zero) hi
 
 | corner | region | other output | points | outside | table slower | at | table faster | at |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | legal | open | 728 | 287 | +37.0% (+30.3 ps) | D to Q rise, 0.01 ns, 4 fF (0 fF on the other) | -1.6% (-1.1 ps) | GATE to Q fall, 0.1 ns, 0.75 fF (0 fF on the other) |
-| tt_025C_1v80 | legal | lightest | 728 | 198 | +31.1% (+26.6 ps) | D to Q rise, 0.01 ns, 4 fF (0.5 fF on the other) | -1.6% (-2.7 ps) | GATE to Q_N rise, 0.22 ns, 0.5 fF (0.5 fF on the other) |
-| tt_025C_1v80 | legal | heaviest | 728 | 282 | +0.7% (+0.3 ps) | D to Q_N fall, 0.0425 ns, 0.5 fF (4 fF on the other) | -29.3% (-26.4 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| tt_025C_1v80 | legal | equal | 728 | 0 | +0.5% (+0.2 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.5 fF on the other) | -2.1% (-6.8 ps) | GATE to Q_N rise, 0.5 ns, 3 fF (3 fF on the other) |
-| tt_025C_1v80 | whole | open | 1352 | 599 | +78.3% (+222.3 ps) | D to Q rise, 0.0425 ns, 32 fF (0 fF on the other) | -1.6% (-1.1 ps) | GATE to Q fall, 0.1 ns, 0.75 fF (0 fF on the other) |
-| tt_025C_1v80 | whole | lightest | 1352 | 510 | +76.5% (+216.2 ps) | D to Q rise, 0.025 ns, 32 fF (0.5 fF on the other) | -1.6% (-2.7 ps) | GATE to Q_N rise, 0.22 ns, 0.5 fF (0.5 fF on the other) |
-| tt_025C_1v80 | whole | heaviest | 1352 | 578 | +65.0% (+196.5 ps) | D to Q rise, 0.025 ns, 32 fF (4 fF on the other) | -29.3% (-26.4 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| tt_025C_1v80 | whole | equal | 1352 | 0 | +0.5% (+0.2 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.5 fF on the other) | -2.4% (-8.8 ps) | GATE to Q_N rise, 0.5 ns, 6 fF (6 fF on the other) |
-| ss_100C_1v60 | legal | open | 728 | 286 | +39.5% (+55.4 ps) | D to Q rise, 0.01 ns, 4 fF (0 fF on the other) | -1.0% (-1.6 ps) | D to Q fall, 0.22 ns, 0.5 fF (0 fF on the other) |
-| ss_100C_1v60 | legal | lightest | 728 | 198 | +33.0% (+48.5 ps) | D to Q_N rise, 0.01 ns, 4 fF (0.5 fF on the other) | -1.4% (-5.0 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
-| ss_100C_1v60 | legal | heaviest | 728 | 288 | +0.4% (+0.4 ps) | D to Q_N fall, 0.1 ns, 0.5 fF (4 fF on the other) | -30.3% (-47.8 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_100C_1v60 | legal | equal | 728 | 0 | +0.5% (+0.5 ps) | GATE to Q_N fall, 0.1 ns, 0.75 fF (0.75 fF on the other) | -1.4% (-5.2 ps) | GATE to Q_N rise, 0.5 ns, 0.75 fF (0.75 fF on the other) |
-| ss_100C_1v60 | whole | open | 1352 | 598 | +86.2% (+410.9 ps) | D to Q_N rise, 0.0425 ns, 32 fF (0 fF on the other) | -1.0% (-1.6 ps) | D to Q fall, 0.22 ns, 0.5 fF (0 fF on the other) |
-| ss_100C_1v60 | whole | lightest | 1352 | 510 | +84.2% (+406.1 ps) | D to Q rise, 0.0425 ns, 32 fF (0.5 fF on the other) | -1.4% (-5.0 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
-| ss_100C_1v60 | whole | heaviest | 1352 | 586 | +71.0% (+365.2 ps) | D to Q rise, 0.025 ns, 32 fF (4 fF on the other) | -30.3% (-47.8 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_100C_1v60 | whole | equal | 1352 | 0 | +0.5% (+0.5 ps) | GATE to Q_N fall, 0.1 ns, 0.75 fF (0.75 fF on the other) | -1.5% (-12.3 ps) | GATE to Q_N rise, 1.1 ns, 6 fF (6 fF on the other) |
-| ss_n40C_1v60 | legal | open | 728 | 277 | +32.4% (+45.8 ps) | D to Q rise, 0.01 ns, 4 fF (0 fF on the other) | -1.0% (-1.6 ps) | D to Q fall, 0.22 ns, 1.5 fF (0 fF on the other) |
-| ss_n40C_1v60 | legal | lightest | 728 | 188 | +27.6% (+40.5 ps) | D to Q rise, 0.01 ns, 4 fF (0.5 fF on the other) | -1.5% (-5.3 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
-| ss_n40C_1v60 | legal | heaviest | 728 | 282 | +0.4% (+0.2 ps) | D to Q fall, 0.0425 ns, 0.5 fF (4 fF on the other) | -29.9% (-44.1 ps) | D to Q rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_n40C_1v60 | legal | equal | 728 | 0 | +0.3% (+0.3 ps) | GATE to Q_N fall, 0.1 ns, 3 fF (3 fF on the other) | -1.6% (-6.4 ps) | GATE to Q_N rise, 0.5 ns, 1.5 fF (1.5 fF on the other) |
-| ss_n40C_1v60 | whole | open | 1352 | 589 | +59.4% (+322.9 ps) | D to Q rise, 0.0425 ns, 32 fF (0 fF on the other) | -1.1% (-3.7 ps) | D to Q fall, 0.5 ns, 6 fF (0 fF on the other) |
-| ss_n40C_1v60 | whole | lightest | 1352 | 500 | +58.4% (+319.3 ps) | D to Q rise, 0.0425 ns, 32 fF (0.5 fF on the other) | -1.5% (-5.3 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
-| ss_n40C_1v60 | whole | heaviest | 1352 | 580 | +51.1% (+289.8 ps) | D to Q rise, 0.025 ns, 32 fF (4 fF on the other) | -29.9% (-44.1 ps) | D to Q rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_n40C_1v60 | whole | equal | 1352 | 0 | +0.3% (+1.9 ps) | GATE to Q_N rise, 0.5 ns, 12 fF (12 fF on the other) | -1.7% (-13.7 ps) | GATE to Q_N rise, 1.1 ns, 6 fF (6 fF on the other) |
+| tt_025C_1v80 | legal | open | 936 | 374 | +60.0% (+61.8 ps) | D to Q rise, 0.01 ns, 8 fF (0 fF on the other) | -1.2% (-0.9 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0 fF on the other) |
+| tt_025C_1v80 | legal | lightest | 936 | 290 | +54.4% (+58.0 ps) | D to Q rise, 0.01 ns, 8 fF (0.5 fF on the other) | -1.3% (-0.9 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0.5 fF on the other) |
+| tt_025C_1v80 | legal | heaviest | 936 | 402 | +0.4% (+0.5 ps) | GATE to Q_N fall, 0.1 ns, 8 fF (8 fF on the other) | -45.8% (-55.1 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| tt_025C_1v80 | legal | equal | 936 | 0 | +0.5% (+0.3 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.5 fF on the other) | -1.8% (-7.1 ps) | GATE to Q_N rise, 0.5 ns, 6 fF (6 fF on the other) |
+| tt_025C_1v80 | whole | open | 1352 | 594 | +93.8% (+235.8 ps) | D to Q rise, 0.025 ns, 32 fF (0 fF on the other) | -1.2% (-0.9 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0 fF on the other) |
+| tt_025C_1v80 | whole | lightest | 1352 | 506 | +91.5% (+232.8 ps) | D to Q rise, 0.025 ns, 32 fF (0.5 fF on the other) | -1.3% (-0.9 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0.5 fF on the other) |
+| tt_025C_1v80 | whole | heaviest | 1352 | 606 | +59.9% (+180.2 ps) | D to Q rise, 0.01 ns, 32 fF (8 fF on the other) | -45.8% (-55.1 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| tt_025C_1v80 | whole | equal | 1352 | 0 | +0.5% (+0.3 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.5 fF on the other) | -1.9% (-14.0 ps) | GATE to Q_N rise, 1.1 ns, 12 fF (12 fF on the other) |
+| ss_100C_1v60 | legal | open | 936 | 384 | +65.1% (+113.9 ps) | D to Q_N rise, 0.01 ns, 8 fF (0 fF on the other) | -0.8% (-2.5 ps) | D to Q fall, 0.5 ns, 0.5 fF (0 fF on the other) |
+| ss_100C_1v60 | legal | lightest | 936 | 298 | +58.8% (+107.0 ps) | D to Q_N rise, 0.01 ns, 8 fF (0.5 fF on the other) | -1.1% (-4.2 ps) | GATE to Q_N rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
+| ss_100C_1v60 | legal | heaviest | 936 | 401 | +0.4% (+0.9 ps) | GATE to Q_N fall, 0.22 ns, 8 fF (8 fF on the other) | -47.0% (-99.8 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_100C_1v60 | legal | equal | 936 | 0 | +0.6% (+0.6 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0.5 fF on the other) | -1.2% (-9.9 ps) | GATE to Q_N rise, 1.1 ns, 6 fF (6 fF on the other) |
+| ss_100C_1v60 | whole | open | 1352 | 644 | +105.5% (+440.3 ps) | D to Q rise, 0.025 ns, 32 fF (0 fF on the other) | -0.8% (-2.5 ps) | D to Q fall, 0.5 ns, 0.5 fF (0 fF on the other) |
+| ss_100C_1v60 | whole | lightest | 1352 | 554 | +102.7% (+434.5 ps) | D to Q rise, 0.025 ns, 32 fF (0.5 fF on the other) | -1.1% (-4.2 ps) | GATE to Q_N rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
+| ss_100C_1v60 | whole | heaviest | 1352 | 605 | +65.3% (+335.8 ps) | D to Q_N rise, 0.01 ns, 32 fF (8 fF on the other) | -47.0% (-99.8 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_100C_1v60 | whole | equal | 1352 | 0 | +0.6% (+3.4 ps) | GATE to Q_N fall, 0.5 ns, 24 fF (24 fF on the other) | -1.2% (-9.6 ps) | D to Q_N fall, 1.1 ns, 12 fF (12 fF on the other) |
+| ss_n40C_1v60 | legal | open | 936 | 380 | +50.0% (+90.8 ps) | D to Q rise, 0.01 ns, 8 fF (0 fF on the other) | -0.9% (-1.5 ps) | D to Q fall, 0.22 ns, 0.75 fF (0 fF on the other) |
+| ss_n40C_1v60 | legal | lightest | 936 | 296 | +46.0% (+85.9 ps) | D to Q rise, 0.01 ns, 8 fF (0.5 fF on the other) | -1.3% (-4.9 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
+| ss_n40C_1v60 | legal | heaviest | 936 | 400 | +0.2% (+1.2 ps) | GATE to Q_N rise, 0.5 ns, 8 fF (8 fF on the other) | -47.2% (-92.6 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_n40C_1v60 | legal | equal | 936 | 0 | +0.3% (+0.3 ps) | GATE to Q_N fall, 0.1 ns, 3 fF (3 fF on the other) | -1.5% (-12.2 ps) | GATE to Q_N rise, 1.1 ns, 6 fF (6 fF on the other) |
+| ss_n40C_1v60 | whole | open | 1352 | 588 | +70.5% (+341.2 ps) | D to Q rise, 0.0425 ns, 32 fF (0 fF on the other) | -0.9% (-1.5 ps) | D to Q fall, 0.22 ns, 0.75 fF (0 fF on the other) |
+| ss_n40C_1v60 | whole | lightest | 1352 | 504 | +69.2% (+333.6 ps) | D to Q rise, 0.025 ns, 32 fF (0.5 fF on the other) | -1.3% (-4.9 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
+| ss_n40C_1v60 | whole | heaviest | 1352 | 600 | +49.2% (+266.6 ps) | D to Q rise, 0.01 ns, 32 fF (8 fF on the other) | -47.2% (-92.6 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_n40C_1v60 | whole | equal | 1352 | 0 | +0.3% (+0.3 ps) | GATE to Q_N fall, 0.1 ns, 3 fF (3 fF on the other) | -1.5% (-12.2 ps) | GATE to Q_N rise, 1.1 ns, 6 fF (6 fF on the other) |
 
 ## Legal region by output
 
 | corner | output | other output | points | outside | table slower | at | table faster | at |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | open | 364 | 143 | +37.0% (+30.3 ps) | D to Q rise, 0.01 ns, 4 fF (0 fF on the other) | -1.6% (-1.1 ps) | GATE to Q fall, 0.1 ns, 0.75 fF (0 fF on the other) |
-| tt_025C_1v80 | Q | lightest | 364 | 99 | +31.1% (+26.6 ps) | D to Q rise, 0.01 ns, 4 fF (0.5 fF on the other) | -1.6% (-2.7 ps) | GATE to Q rise, 0.22 ns, 0.5 fF (0.5 fF on the other) |
-| tt_025C_1v80 | Q | heaviest | 364 | 141 | +0.7% (+0.3 ps) | D to Q fall, 0.0425 ns, 0.5 fF (4 fF on the other) | -29.2% (-26.4 ps) | D to Q rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| tt_025C_1v80 | Q_N | open | 364 | 144 | +37.0% (+30.2 ps) | D to Q_N rise, 0.01 ns, 4 fF (0 fF on the other) | -1.6% (-1.1 ps) | GATE to Q_N fall, 0.1 ns, 0.75 fF (0 fF on the other) |
-| tt_025C_1v80 | Q_N | lightest | 364 | 99 | +31.0% (+26.5 ps) | D to Q_N rise, 0.01 ns, 4 fF (0.5 fF on the other) | -1.6% (-2.7 ps) | GATE to Q_N rise, 0.22 ns, 0.5 fF (0.5 fF on the other) |
-| tt_025C_1v80 | Q_N | heaviest | 364 | 141 | +0.7% (+0.3 ps) | D to Q_N fall, 0.0425 ns, 0.5 fF (4 fF on the other) | -29.3% (-26.4 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_100C_1v60 | Q | open | 364 | 143 | +39.5% (+55.4 ps) | D to Q rise, 0.01 ns, 4 fF (0 fF on the other) | -1.0% (-1.6 ps) | D to Q fall, 0.22 ns, 0.5 fF (0 fF on the other) |
-| ss_100C_1v60 | Q | lightest | 364 | 99 | +33.0% (+48.5 ps) | D to Q rise, 0.01 ns, 4 fF (0.5 fF on the other) | -1.4% (-5.0 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
-| ss_100C_1v60 | Q | heaviest | 364 | 144 | +0.4% (+0.4 ps) | D to Q fall, 0.1 ns, 0.5 fF (4 fF on the other) | -30.3% (-47.9 ps) | D to Q rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_100C_1v60 | Q_N | open | 364 | 143 | +39.5% (+55.3 ps) | D to Q_N rise, 0.01 ns, 4 fF (0 fF on the other) | -1.0% (-1.6 ps) | D to Q_N fall, 0.22 ns, 0.5 fF (0 fF on the other) |
-| ss_100C_1v60 | Q_N | lightest | 364 | 99 | +33.0% (+48.5 ps) | D to Q_N rise, 0.01 ns, 4 fF (0.5 fF on the other) | -1.4% (-5.0 ps) | GATE to Q_N rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
-| ss_100C_1v60 | Q_N | heaviest | 364 | 144 | +0.4% (+0.4 ps) | D to Q_N fall, 0.1 ns, 0.5 fF (4 fF on the other) | -30.3% (-47.8 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_n40C_1v60 | Q | open | 364 | 139 | +32.4% (+45.8 ps) | D to Q rise, 0.01 ns, 4 fF (0 fF on the other) | -1.0% (-1.6 ps) | D to Q fall, 0.22 ns, 1.5 fF (0 fF on the other) |
-| ss_n40C_1v60 | Q | lightest | 364 | 94 | +27.6% (+40.5 ps) | D to Q rise, 0.01 ns, 4 fF (0.5 fF on the other) | -1.5% (-5.3 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
-| ss_n40C_1v60 | Q | heaviest | 364 | 141 | +0.4% (+0.2 ps) | D to Q fall, 0.0425 ns, 0.5 fF (4 fF on the other) | -29.9% (-44.1 ps) | D to Q rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_n40C_1v60 | Q_N | open | 364 | 138 | +32.3% (+45.7 ps) | D to Q_N rise, 0.01 ns, 4 fF (0 fF on the other) | -1.0% (-1.6 ps) | D to Q_N fall, 0.22 ns, 1.5 fF (0 fF on the other) |
-| ss_n40C_1v60 | Q_N | lightest | 364 | 94 | +27.5% (+40.4 ps) | D to Q_N rise, 0.01 ns, 4 fF (0.5 fF on the other) | -1.4% (-5.3 ps) | GATE to Q_N rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
-| ss_n40C_1v60 | Q_N | heaviest | 364 | 141 | +0.4% (+0.2 ps) | D to Q_N fall, 0.0425 ns, 0.5 fF (4 fF on the other) | -29.9% (-44.0 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (4 fF on the other) |
+| tt_025C_1v80 | Q | open | 468 | 187 | +60.0% (+61.8 ps) | D to Q rise, 0.01 ns, 8 fF (0 fF on the other) | -1.2% (-0.9 ps) | GATE to Q fall, 0.1 ns, 0.5 fF (0 fF on the other) |
+| tt_025C_1v80 | Q | lightest | 468 | 145 | +54.4% (+58.0 ps) | D to Q rise, 0.01 ns, 8 fF (0.5 fF on the other) | -1.3% (-0.9 ps) | GATE to Q fall, 0.1 ns, 0.5 fF (0.5 fF on the other) |
+| tt_025C_1v80 | Q | heaviest | 468 | 201 | +0.4% (+0.5 ps) | GATE to Q fall, 0.1 ns, 8 fF (8 fF on the other) | -45.7% (-55.1 ps) | D to Q rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| tt_025C_1v80 | Q_N | open | 468 | 187 | +59.9% (+61.7 ps) | D to Q_N rise, 0.01 ns, 8 fF (0 fF on the other) | -1.2% (-0.9 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0 fF on the other) |
+| tt_025C_1v80 | Q_N | lightest | 468 | 145 | +54.3% (+58.0 ps) | D to Q_N rise, 0.01 ns, 8 fF (0.5 fF on the other) | -1.3% (-0.9 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0.5 fF on the other) |
+| tt_025C_1v80 | Q_N | heaviest | 468 | 201 | +0.4% (+0.5 ps) | GATE to Q_N fall, 0.1 ns, 8 fF (8 fF on the other) | -45.8% (-55.1 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_100C_1v60 | Q | open | 468 | 192 | +65.1% (+114.0 ps) | D to Q rise, 0.01 ns, 8 fF (0 fF on the other) | -0.8% (-2.5 ps) | D to Q fall, 0.5 ns, 0.5 fF (0 fF on the other) |
+| ss_100C_1v60 | Q | lightest | 468 | 149 | +58.8% (+107.1 ps) | D to Q rise, 0.01 ns, 8 fF (0.5 fF on the other) | -1.1% (-4.2 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
+| ss_100C_1v60 | Q | heaviest | 468 | 200 | +0.4% (+0.9 ps) | GATE to Q fall, 0.22 ns, 8 fF (8 fF on the other) | -46.9% (-99.8 ps) | D to Q rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_100C_1v60 | Q_N | open | 468 | 192 | +65.1% (+113.9 ps) | D to Q_N rise, 0.01 ns, 8 fF (0 fF on the other) | -0.8% (-2.5 ps) | D to Q_N fall, 0.5 ns, 0.5 fF (0 fF on the other) |
+| ss_100C_1v60 | Q_N | lightest | 468 | 149 | +58.8% (+107.0 ps) | D to Q_N rise, 0.01 ns, 8 fF (0.5 fF on the other) | -1.1% (-4.2 ps) | GATE to Q_N rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
+| ss_100C_1v60 | Q_N | heaviest | 468 | 201 | +0.4% (+0.9 ps) | GATE to Q_N fall, 0.22 ns, 8 fF (8 fF on the other) | -47.0% (-99.8 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_n40C_1v60 | Q | open | 468 | 190 | +50.0% (+90.8 ps) | D to Q rise, 0.01 ns, 8 fF (0 fF on the other) | -0.9% (-1.5 ps) | D to Q fall, 0.22 ns, 0.75 fF (0 fF on the other) |
+| ss_n40C_1v60 | Q | lightest | 468 | 148 | +46.0% (+85.9 ps) | D to Q rise, 0.01 ns, 8 fF (0.5 fF on the other) | -1.3% (-4.9 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
+| ss_n40C_1v60 | Q | heaviest | 468 | 200 | +0.2% (+1.2 ps) | GATE to Q rise, 0.5 ns, 8 fF (8 fF on the other) | -47.2% (-92.6 ps) | D to Q rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_n40C_1v60 | Q_N | open | 468 | 190 | +49.9% (+90.6 ps) | D to Q_N rise, 0.01 ns, 8 fF (0 fF on the other) | -0.9% (-1.5 ps) | D to Q_N fall, 0.22 ns, 0.75 fF (0 fF on the other) |
+| ss_n40C_1v60 | Q_N | lightest | 468 | 148 | +45.9% (+85.7 ps) | D to Q_N rise, 0.01 ns, 8 fF (0.5 fF on the other) | -1.3% (-4.9 ps) | GATE to Q_N rise, 0.5 ns, 0.5 fF (0.5 fF on the other) |
+| ss_n40C_1v60 | Q_N | heaviest | 468 | 200 | +0.2% (+1.2 ps) | GATE to Q_N rise, 0.5 ns, 8 fF (8 fF on the other) | -47.2% (-92.6 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
 
 ## Loading rule
 
@@ -66,42 +66,42 @@ In the legal region the other output is a width lighter than the measured one (d
 
 | width (fF) | corner | output | other output | points | outside | table slower | at | table faster | at |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.15 | tt_025C_1v80 | Q | lighter | 364 | 0 | +1.9% (+1.2 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.6% (-5.5 ps) | GATE to Q rise, 0.5 ns, 4 fF (3.85 fF on the other) |
-| 0.15 | tt_025C_1v80 | Q | heavier | 364 | 0 | +0.5% (+0.2 ps) | GATE to Q fall, 0.0425 ns, 0.5 fF (0.65 fF on the other) | -2.6% (-8.5 ps) | GATE to Q rise, 0.5 ns, 3 fF (3.15 fF on the other) |
-| 0.15 | tt_025C_1v80 | Q_N | lighter | 364 | 0 | +1.9% (+1.2 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.6% (-5.5 ps) | GATE to Q_N rise, 0.5 ns, 4 fF (3.85 fF on the other) |
-| 0.15 | tt_025C_1v80 | Q_N | heavier | 364 | 0 | +0.5% (+0.2 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.65 fF on the other) | -2.6% (-8.5 ps) | GATE to Q_N rise, 0.5 ns, 3 fF (3.15 fF on the other) |
-| 0.15 | ss_100C_1v60 | Q | lighter | 364 | 0 | +2.0% (+2.1 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.3% (-4.3 ps) | D to Q fall, 0.5 ns, 3 fF (2.85 fF on the other) |
-| 0.15 | ss_100C_1v60 | Q | heavier | 364 | 0 | +0.5% (+0.4 ps) | GATE to Q fall, 0.1 ns, 0.75 fF (0.9 fF on the other) | -2.0% (-7.6 ps) | GATE to Q rise, 0.5 ns, 0.5 fF (0.65 fF on the other) |
-| 0.15 | ss_100C_1v60 | Q_N | lighter | 364 | 0 | +2.0% (+2.1 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.3% (-4.3 ps) | D to Q_N fall, 0.5 ns, 3 fF (2.85 fF on the other) |
-| 0.15 | ss_100C_1v60 | Q_N | heavier | 364 | 0 | +0.5% (+0.5 ps) | GATE to Q_N fall, 0.1 ns, 0.75 fF (0.9 fF on the other) | -2.0% (-7.6 ps) | GATE to Q_N rise, 0.5 ns, 0.5 fF (0.65 fF on the other) |
-| 0.15 | ss_n40C_1v60 | Q | lighter | 364 | 0 | +1.8% (+1.9 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.3% (-4.1 ps) | D to Q fall, 0.5 ns, 3 fF (2.85 fF on the other) |
-| 0.15 | ss_n40C_1v60 | Q | heavier | 364 | 0 | +0.3% (+0.3 ps) | GATE to Q fall, 0.1 ns, 2 fF (2.15 fF on the other) | -2.2% (-8.1 ps) | GATE to Q rise, 0.5 ns, 0.75 fF (0.9 fF on the other) |
-| 0.15 | ss_n40C_1v60 | Q_N | lighter | 364 | 0 | +1.8% (+1.9 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.3% (-4.1 ps) | D to Q_N fall, 0.5 ns, 3 fF (2.85 fF on the other) |
-| 0.15 | ss_n40C_1v60 | Q_N | heavier | 364 | 0 | +0.3% (+0.3 ps) | GATE to Q_N fall, 0.1 ns, 2 fF (2.15 fF on the other) | -2.2% (-8.1 ps) | GATE to Q_N rise, 0.5 ns, 0.75 fF (0.9 fF on the other) |
-| 0.2 | tt_025C_1v80 | Q | lighter | 364 | 0 | +2.5% (+1.6 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.5% (-1.1 ps) | GATE to Q fall, 0.1 ns, 0.75 fF (0.55 fF on the other) |
-| 0.2 | tt_025C_1v80 | Q | heavier | 364 | 0 | +0.5% (+0.2 ps) | GATE to Q fall, 0.0425 ns, 0.5 fF (0.7 fF on the other) | -2.8% (-9.0 ps) | GATE to Q rise, 0.5 ns, 3 fF (3.2 fF on the other) |
-| 0.2 | tt_025C_1v80 | Q_N | lighter | 364 | 0 | +2.5% (+1.6 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.5% (-1.1 ps) | GATE to Q_N fall, 0.1 ns, 0.75 fF (0.55 fF on the other) |
-| 0.2 | tt_025C_1v80 | Q_N | heavier | 364 | 0 | +0.5% (+0.2 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.7 fF on the other) | -2.8% (-9.0 ps) | GATE to Q_N rise, 0.5 ns, 3 fF (3.2 fF on the other) |
-| 0.2 | ss_100C_1v60 | Q | lighter | 364 | 0 | +2.7% (+2.9 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.3% (-4.3 ps) | D to Q fall, 0.5 ns, 3 fF (2.8 fF on the other) |
-| 0.2 | ss_100C_1v60 | Q | heavier | 364 | 0 | +0.5% (+0.4 ps) | GATE to Q fall, 0.1 ns, 0.75 fF (0.95 fF on the other) | -2.5% (-2.8 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.7 fF on the other) |
-| 0.2 | ss_100C_1v60 | Q_N | lighter | 364 | 0 | +2.7% (+2.9 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.3% (-4.3 ps) | D to Q_N fall, 0.5 ns, 3 fF (2.8 fF on the other) |
-| 0.2 | ss_100C_1v60 | Q_N | heavier | 364 | 0 | +0.5% (+0.5 ps) | GATE to Q_N fall, 0.1 ns, 0.75 fF (0.95 fF on the other) | -2.5% (-2.8 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.7 fF on the other) |
-| 0.2 | ss_n40C_1v60 | Q | lighter | 364 | 0 | +2.5% (+2.5 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.3% (-4.1 ps) | D to Q fall, 0.5 ns, 3 fF (2.8 fF on the other) |
-| 0.2 | ss_n40C_1v60 | Q | heavier | 364 | 0 | +0.3% (+0.1 ps) | GATE to Q fall, 0.0425 ns, 0.5 fF (0.7 fF on the other) | -2.4% (-9.0 ps) | GATE to Q rise, 0.5 ns, 0.75 fF (0.95 fF on the other) |
-| 0.2 | ss_n40C_1v60 | Q_N | lighter | 364 | 0 | +2.5% (+2.5 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.3% (-4.1 ps) | D to Q_N fall, 0.5 ns, 3 fF (2.8 fF on the other) |
-| 0.2 | ss_n40C_1v60 | Q_N | heavier | 364 | 0 | +0.3% (+0.1 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.7 fF on the other) | -2.4% (-9.0 ps) | GATE to Q_N rise, 0.5 ns, 0.75 fF (0.95 fF on the other) |
-| 0.25 | tt_025C_1v80 | Q | lighter | 364 | 0 | +3.2% (+2.0 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.5% (-1.1 ps) | GATE to Q fall, 0.1 ns, 0.75 fF (0.5 fF on the other) |
-| 0.25 | tt_025C_1v80 | Q | heavier | 364 | 0 | +0.5% (+0.2 ps) | GATE to Q fall, 0.0425 ns, 0.5 fF (0.75 fF on the other) | -3.0% (-2.0 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
-| 0.25 | tt_025C_1v80 | Q_N | lighter | 364 | 0 | +3.2% (+2.0 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.5% (-1.1 ps) | GATE to Q_N fall, 0.1 ns, 0.75 fF (0.5 fF on the other) |
-| 0.25 | tt_025C_1v80 | Q_N | heavier | 364 | 0 | +0.5% (+0.2 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.75 fF on the other) | -3.0% (-2.0 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
-| 0.25 | ss_100C_1v60 | Q | lighter | 364 | 0 | +3.4% (+3.6 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.3% (-4.3 ps) | D to Q fall, 0.5 ns, 3 fF (2.75 fF on the other) |
-| 0.25 | ss_100C_1v60 | Q | heavier | 364 | 0 | +0.4% (+0.4 ps) | GATE to Q fall, 0.1 ns, 0.75 fF (1 fF on the other) | -3.1% (-3.6 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
-| 0.25 | ss_100C_1v60 | Q_N | lighter | 364 | 0 | +3.4% (+3.6 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.3% (-4.3 ps) | D to Q_N fall, 0.5 ns, 3 fF (2.75 fF on the other) |
-| 0.25 | ss_100C_1v60 | Q_N | heavier | 364 | 0 | +0.5% (+0.4 ps) | GATE to Q_N fall, 0.1 ns, 0.75 fF (1 fF on the other) | -3.1% (-3.6 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
-| 0.25 | ss_n40C_1v60 | Q | lighter | 364 | 0 | +3.1% (+3.1 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.3% (-4.1 ps) | D to Q fall, 0.5 ns, 3 fF (2.75 fF on the other) |
-| 0.25 | ss_n40C_1v60 | Q | heavier | 364 | 0 | +0.3% (+0.1 ps) | GATE to Q fall, 0.0425 ns, 0.5 fF (0.75 fF on the other) | -3.0% (-3.1 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
-| 0.25 | ss_n40C_1v60 | Q_N | lighter | 364 | 0 | +3.1% (+3.1 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.3% (-4.1 ps) | D to Q_N fall, 0.5 ns, 3 fF (2.75 fF on the other) |
-| 0.25 | ss_n40C_1v60 | Q_N | heavier | 364 | 0 | +0.3% (+0.1 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.75 fF on the other) | -2.9% (-3.1 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
+| 0.15 | tt_025C_1v80 | Q | lighter | 468 | 0 | +1.9% (+1.3 ps) | D to Q rise, 0.0175 ns, 0.5 fF (0.35 fF on the other) | -1.5% (-5.8 ps) | GATE to Q rise, 0.5 ns, 6 fF (5.85 fF on the other) |
+| 0.15 | tt_025C_1v80 | Q | heavier | 468 | 0 | +0.5% (+0.2 ps) | GATE to Q fall, 0.0425 ns, 0.5 fF (0.65 fF on the other) | -2.2% (-7.4 ps) | GATE to Q rise, 0.5 ns, 3 fF (3.15 fF on the other) |
+| 0.15 | tt_025C_1v80 | Q_N | lighter | 468 | 0 | +1.9% (+1.3 ps) | D to Q_N rise, 0.0175 ns, 0.5 fF (0.35 fF on the other) | -1.5% (-5.9 ps) | GATE to Q_N rise, 0.5 ns, 6 fF (5.85 fF on the other) |
+| 0.15 | tt_025C_1v80 | Q_N | heavier | 468 | 0 | +0.5% (+0.3 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.65 fF on the other) | -2.2% (-7.4 ps) | GATE to Q_N rise, 0.5 ns, 3 fF (3.15 fF on the other) |
+| 0.15 | ss_100C_1v60 | Q | lighter | 468 | 0 | +2.0% (+2.2 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.1% (-4.0 ps) | D to Q fall, 0.5 ns, 3 fF (2.85 fF on the other) |
+| 0.15 | ss_100C_1v60 | Q | heavier | 468 | 0 | +0.5% (+0.5 ps) | GATE to Q fall, 0.1 ns, 0.5 fF (0.65 fF on the other) | -1.9% (-2.2 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.65 fF on the other) |
+| 0.15 | ss_100C_1v60 | Q_N | lighter | 468 | 0 | +2.0% (+2.2 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.1% (-4.0 ps) | D to Q_N fall, 0.5 ns, 3 fF (2.85 fF on the other) |
+| 0.15 | ss_100C_1v60 | Q_N | heavier | 468 | 0 | +0.5% (+0.5 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0.65 fF on the other) | -1.9% (-2.2 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.65 fF on the other) |
+| 0.15 | ss_n40C_1v60 | Q | lighter | 468 | 0 | +1.9% (+1.9 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.4% (-5.2 ps) | D to Q fall, 0.5 ns, 6 fF (5.85 fF on the other) |
+| 0.15 | ss_n40C_1v60 | Q | heavier | 468 | 0 | +0.3% (+0.3 ps) | GATE to Q fall, 0.1 ns, 2 fF (2.15 fF on the other) | -2.0% (-7.6 ps) | GATE to Q rise, 0.5 ns, 0.75 fF (0.9 fF on the other) |
+| 0.15 | ss_n40C_1v60 | Q_N | lighter | 468 | 0 | +1.9% (+1.9 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.35 fF on the other) | -1.4% (-5.2 ps) | D to Q_N fall, 0.5 ns, 6 fF (5.85 fF on the other) |
+| 0.15 | ss_n40C_1v60 | Q_N | heavier | 468 | 0 | +0.3% (+0.3 ps) | GATE to Q_N fall, 0.1 ns, 2 fF (2.15 fF on the other) | -2.0% (-7.6 ps) | GATE to Q_N rise, 0.5 ns, 0.75 fF (0.9 fF on the other) |
+| 0.2 | tt_025C_1v80 | Q | lighter | 468 | 0 | +2.5% (+1.6 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.5% (-4.6 ps) | D to Q fall, 0.5 ns, 6 fF (5.8 fF on the other) |
+| 0.2 | tt_025C_1v80 | Q | heavier | 468 | 0 | +0.5% (+0.2 ps) | GATE to Q fall, 0.0425 ns, 0.5 fF (0.7 fF on the other) | -2.4% (-1.6 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.7 fF on the other) |
+| 0.2 | tt_025C_1v80 | Q_N | lighter | 468 | 0 | +2.5% (+1.6 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.5% (-4.6 ps) | D to Q_N fall, 0.5 ns, 6 fF (5.8 fF on the other) |
+| 0.2 | tt_025C_1v80 | Q_N | heavier | 468 | 0 | +0.5% (+0.3 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.7 fF on the other) | -2.4% (-1.6 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.7 fF on the other) |
+| 0.2 | ss_100C_1v60 | Q | lighter | 468 | 0 | +2.7% (+2.9 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.1% (-4.0 ps) | D to Q fall, 0.5 ns, 3 fF (2.8 fF on the other) |
+| 0.2 | ss_100C_1v60 | Q | heavier | 468 | 0 | +0.5% (+0.5 ps) | GATE to Q fall, 0.1 ns, 0.5 fF (0.7 fF on the other) | -2.5% (-2.9 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.7 fF on the other) |
+| 0.2 | ss_100C_1v60 | Q_N | lighter | 468 | 0 | +2.7% (+2.9 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.1% (-4.0 ps) | D to Q_N fall, 0.5 ns, 3 fF (2.8 fF on the other) |
+| 0.2 | ss_100C_1v60 | Q_N | heavier | 468 | 0 | +0.5% (+0.5 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0.7 fF on the other) | -2.5% (-2.9 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.7 fF on the other) |
+| 0.2 | ss_n40C_1v60 | Q | lighter | 468 | 0 | +2.5% (+2.5 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.4% (-5.2 ps) | D to Q fall, 0.5 ns, 6 fF (5.8 fF on the other) |
+| 0.2 | ss_n40C_1v60 | Q | heavier | 468 | 0 | +0.3% (+0.3 ps) | GATE to Q fall, 0.1 ns, 2 fF (2.2 fF on the other) | -2.4% (-2.5 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.7 fF on the other) |
+| 0.2 | ss_n40C_1v60 | Q_N | lighter | 468 | 0 | +2.5% (+2.5 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.3 fF on the other) | -1.4% (-5.1 ps) | D to Q_N fall, 0.5 ns, 6 fF (5.8 fF on the other) |
+| 0.2 | ss_n40C_1v60 | Q_N | heavier | 468 | 0 | +0.3% (+0.3 ps) | GATE to Q_N fall, 0.1 ns, 2 fF (2.2 fF on the other) | -2.4% (-2.5 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.7 fF on the other) |
+| 0.25 | tt_025C_1v80 | Q | lighter | 468 | 0 | +3.2% (+2.0 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.5% (-4.6 ps) | D to Q fall, 0.5 ns, 6 fF (5.75 fF on the other) |
+| 0.25 | tt_025C_1v80 | Q | heavier | 468 | 0 | +0.5% (+0.2 ps) | GATE to Q fall, 0.0425 ns, 0.5 fF (0.75 fF on the other) | -3.0% (-2.0 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
+| 0.25 | tt_025C_1v80 | Q_N | lighter | 468 | 0 | +3.2% (+2.0 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.5% (-4.6 ps) | D to Q_N fall, 0.5 ns, 6 fF (5.75 fF on the other) |
+| 0.25 | tt_025C_1v80 | Q_N | heavier | 468 | 0 | +0.5% (+0.2 ps) | GATE to Q_N fall, 0.0425 ns, 0.5 fF (0.75 fF on the other) | -3.0% (-2.0 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
+| 0.25 | ss_100C_1v60 | Q | lighter | 468 | 0 | +3.3% (+3.6 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.1% (-4.0 ps) | D to Q fall, 0.5 ns, 3 fF (2.75 fF on the other) |
+| 0.25 | ss_100C_1v60 | Q | heavier | 468 | 0 | +0.5% (+0.5 ps) | GATE to Q fall, 0.1 ns, 0.5 fF (0.75 fF on the other) | -3.1% (-3.6 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
+| 0.25 | ss_100C_1v60 | Q_N | lighter | 468 | 0 | +3.4% (+3.7 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.1% (-4.0 ps) | D to Q_N fall, 0.5 ns, 3 fF (2.75 fF on the other) |
+| 0.25 | ss_100C_1v60 | Q_N | heavier | 468 | 0 | +0.5% (+0.5 ps) | GATE to Q_N fall, 0.1 ns, 0.5 fF (0.75 fF on the other) | -3.1% (-3.6 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
+| 0.25 | ss_n40C_1v60 | Q | lighter | 468 | 0 | +3.1% (+3.2 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.4% (-5.1 ps) | D to Q fall, 0.5 ns, 6 fF (5.75 fF on the other) |
+| 0.25 | ss_n40C_1v60 | Q | heavier | 468 | 0 | +0.3% (+0.3 ps) | GATE to Q fall, 0.1 ns, 2 fF (2.25 fF on the other) | -3.0% (-3.2 ps) | D to Q rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
+| 0.25 | ss_n40C_1v60 | Q_N | lighter | 468 | 0 | +3.1% (+3.1 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.25 fF on the other) | -1.4% (-5.1 ps) | D to Q_N fall, 0.5 ns, 6 fF (5.75 fF on the other) |
+| 0.25 | ss_n40C_1v60 | Q_N | heavier | 468 | 0 | +0.3% (+0.3 ps) | GATE to Q_N fall, 0.1 ns, 2 fF (2.25 fF on the other) | -3.0% (-3.2 ps) | D to Q_N rise, 0.01 ns, 0.5 fF (0.75 fF on the other) |
 
 The widest rule with no point outside is 0.25 fF.
 
@@ -111,9 +111,9 @@ The least and greatest simulated over table delay in the legal region, with the 
 
 | corner | least | at | greatest | at |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.730 | D to Q rise, 0.01 ns, 4 fF (0 fF on the other) | 1.414 | D to Q_N rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_100C_1v60 | 0.717 | D to Q rise, 0.01 ns, 4 fF (0 fF on the other) | 1.436 | D to Q_N rise, 0.01 ns, 0.5 fF (4 fF on the other) |
-| ss_n40C_1v60 | 0.755 | D to Q rise, 0.01 ns, 4 fF (0 fF on the other) | 1.427 | D to Q rise, 0.01 ns, 0.5 fF (4 fF on the other) |
+| tt_025C_1v80 | 0.625 | D to Q rise, 0.01 ns, 8 fF (0 fF on the other) | 1.844 | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_100C_1v60 | 0.606 | D to Q_N rise, 0.01 ns, 8 fF (0 fF on the other) | 1.886 | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
+| ss_n40C_1v60 | 0.667 | D to Q rise, 0.01 ns, 8 fF (0 fF on the other) | 1.895 | D to Q_N rise, 0.01 ns, 0.5 fF (8 fF on the other) |
 
 ## Grid points at equal load
 
@@ -121,6 +121,6 @@ Where the tables were made at equal loads, the simulation at a grid point with e
 
 | corner | points | largest difference | at |
 |---|---|---|---|
-| tt_025C_1v80 | 392 | -0.000 ps | D to Q_N rise, 1.5 ns, 32 fF (32 fF on the other) |
+| tt_025C_1v80 | 392 | +0.000 ps | GATE to Q_N rise, 1.5 ns, 32 fF (32 fF on the other) |
 | ss_100C_1v60 | 392 | +0.000 ps | GATE to Q_N rise, 1.5 ns, 32 fF (32 fF on the other) |
 | ss_n40C_1v60 | 392 | -0.000 ps | GATE to Q_N fall, 1.5 ns, 32 fF (32 fF on the other) |
