@@ -136,7 +136,7 @@ def test_pulse_width_is_written_with_both_values(monkeypatch):
 
 def test_the_configuration_cell_is_read_by_name():
     points, loads = bench.read_points(ROOT / "liberty" / "central_tt_025C_1v80.lib", "umtess__cfgsram_1")
-    assert loads == (0.0005, 0.004)
+    assert loads == (0.0005, 0.008)
     assert len([p for p in points if p["kind"] == "setup"]) == 18
     assert len([p for p in points if p["kind"] == "pulse"]) == 3
 
