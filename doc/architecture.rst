@@ -607,7 +607,11 @@ At every corner the worst path runs from a track input (``track[1]`` at tt_025C_
 ``track[0]`` at the slow corners) through a switch mux and the carry chain to
 ``sum[3]``. At ss_n40C_1v60 the switch mux passing a 1 takes 4.90 ns of the 7.04 ns.
 The delays are reported, not held to a limit, since the slice has no
-specification of its own. The signoff ``routed`` check runs DRC and LVS on the block;
+specification of its own. The report also lists every pin past a limit of its cell's
+Liberty (max_capacitance, max_transition, max_fanout) at each corner: three latch Q
+nets, each a LUT leaf and its wire, carry 5.0 to 5.4 fF against the latch's 4 fF, and
+``signoff/pending`` keeps them open until the LUT bits move to the buffered
+configuration cell. The select nets of the configuration cells stay inside their 8 fF. The signoff ``routed`` check runs DRC and LVS on the block;
 neither it nor our report checks metal density.
 
 ``flow/central/slice_tb.v`` uses the routed netlist as a user would, in Icarus Verilog

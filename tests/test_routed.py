@@ -89,6 +89,37 @@ def test_garbled_path_fails(old, new):
         report.read_path(text.replace(old, new))
 
 
+def test_ratings_past_their_limit_are_read():
+    ratings = report.read_path((CASE / "timing_ss_n40C_1v60.txt").read_text())["ratings"]
+    assert ratings == [
+        {"check": "max_capacitance", "pin": "slice_3__table_bit_0__latch/Q", "limit": 0.004, "value": 0.00527},
+        {"check": "max_capacitance", "pin": "slice_2__table_bit_3__latch/Q", "limit": 0.004, "value": 0.00506}]
+
+
+def test_no_rating_past_its_limit_is_an_empty_list():
+    text = (CASE / "timing_ss_n40C_1v60.txt").read_text()
+    start = text.index("rating checks\n") + len("rating checks\n")
+    end = text.index("rating checks done")
+    assert report.read_path(text[:start] + text[end:])["ratings"] == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("rating checks\n", ""),
+    ("rating checks done\n", ""),
+    ("max capacitance\n", ""),
+    ("max capacitance\n", "max area\n"),
+    ("0.00527   -0.00127 (VIOLATED)", "0.00527   -0.00124 (VIOLATED)"),
+    ("0.00527   -0.00127 (VIOLATED)", "0.00527   -0.00127 (MET)"),
+    ("0.00527   -0.00127 (VIOLATED)", "0.00527    0.00127 (VIOLATED)"),
+    ("0.00400    0.00527", "0.00400    nan"),
+])
+def test_garbled_ratings_fail(old, new):
+    text = (CASE / "timing_ss_n40C_1v60.txt").read_text()
+    assert text.count(old) == 1 or old == "max capacitance\n", old
+    with pytest.raises(report.Unreadable):
+        report.read_path(text.replace(old, new, 1))
+
+
 def test_path_times_may_differ_by_their_rounding_alone():
     # 5.4099 + 0.0001 is printed as 5.4101, one step of 0.1 ps off; two steps fail.
     text = (CASE / "timing_ss_n40C_1v60.txt").read_text()

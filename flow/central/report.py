@@ -118,7 +118,38 @@ def read_path(text):
     if len(unannotated) != int(counts[0]) + int(counts[1]):
         raise Unreadable("the unannotated drivers are not all listed")
     return {"start": start[0], "end": end[0], "delay": delay, "stages": stages,
-            "unannotated": unannotated}
+            "unannotated": unannotated, "ratings": read_ratings(lines)}
+
+
+RATING_CHECKS = {"max capacitance": "max_capacitance", "max slew": "max_transition",
+                 "max fanout": "max_fanout"}
+RATING = re.compile(r"^(\S+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \(VIOLATED\)$")
+
+
+def read_ratings(lines):
+    """Pins past a Liberty limit (max_capacitance, max_transition, max_fanout), from the
+    violators that report_check_types lists between timing.tcl's two markers."""
+    if lines.count("rating checks") != 1 or lines.count("rating checks done") != 1:
+        raise Unreadable("the report lacks its rating checks")
+    first, last = lines.index("rating checks"), lines.index("rating checks done")
+    if last < first:
+        raise Unreadable("the rating checks end before they start")
+    found, check = [], None
+    for line in lines[first + 1:last]:
+        if not line.strip() or set(line.strip()) == {"-"} or line.startswith("Pin "):
+            continue
+        if line.strip() in RATING_CHECKS:
+            check = RATING_CHECKS[line.strip()]
+            continue
+        match = RATING.match(line)
+        if not match or check is None:
+            raise Unreadable(f"unreadable rating line {line!r}")
+        pin, limit, value, slack = match[1], float(match[2]), float(match[3]), float(match[4])
+        if not all(math.isfinite(number) for number in (limit, value, slack)) or slack >= 0 \
+                or abs(limit - value - slack) > 2e-5:
+            raise Unreadable(f"the rating line {line!r} does not hold together")
+        found.append({"check": check, "pin": pin, "limit": limit, "value": value})
+    return found
 
 
 def read_route_log(path):
@@ -213,6 +244,16 @@ def render(figures, paths, route, corners, command):
         *(f"| {corner} | {paths[corner]['start']} | {paths[corner]['end']} | {paths[corner]['delay']:.4f} |"
           for corner in corners),
     ]
+    lines += ["", "Pins past a limit of their cell's Liberty at each corner (reported, not judged; "
+              "`signoff/pending` lists them):", "",
+              "| corner | limit | pin | Liberty | block |", "|---|---|---|---|---|"]
+    for corner in corners:
+        ratings = paths[corner]["ratings"]
+        if not ratings:
+            lines.append(f"| {corner} | none | | | |")
+        for rating in ratings:
+            lines.append(f"| {corner} | {rating['check']} | {rating['pin']} | {rating['limit']:.5f} "
+                         f"| {rating['value']:.5f} |")
     for corner in corners:
         lines += ["", f"Path at {corner}:", "", "| pin | cell | edge | slew (ns) | load (pF) | delay (ns) | time (ns) |",
                   "|---|---|---|---|---|---|---|"]

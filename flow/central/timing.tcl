@@ -6,4 +6,7 @@ read_spef $::env(UMTESS_SPEF)
 read_sdc $::env(UMTESS_SDC)
 report_checks -path_delay max -format full -fields {slew cap input_pins} -digits 4
 report_parasitic_annotation -report_unannotated
+puts "rating checks"
+report_check_types -max_capacitance -max_slew -max_fanout -violators -digits 5
+puts "rating checks done"
 puts "timing.tcl done"

@@ -33,6 +33,20 @@ Worst path at each corner (input transition 0.1 ns, 5 fF on each output):
 | ss_100C_1v60 | track[0] | sum[3] | 2.8257 |
 | ss_n40C_1v60 | track[0] | sum[3] | 7.0442 |
 
+Pins past a limit of their cell's Liberty at each corner (reported, not judged; `signoff/pending` lists them):
+
+| corner | limit | pin | Liberty | block |
+|---|---|---|---|---|
+| tt_025C_1v80 | max_capacitance | slice_3__table_bit_0__latch/Q | 0.00400 | 0.00530 |
+| tt_025C_1v80 | max_capacitance | slice_2__table_bit_3__latch/Q | 0.00400 | 0.00509 |
+| tt_025C_1v80 | max_capacitance | slice_3__table_bit_2__latch/Q | 0.00400 | 0.00504 |
+| ss_100C_1v60 | max_capacitance | slice_3__table_bit_0__latch/Q | 0.00400 | 0.00541 |
+| ss_100C_1v60 | max_capacitance | slice_2__table_bit_3__latch/Q | 0.00400 | 0.00520 |
+| ss_100C_1v60 | max_capacitance | slice_3__table_bit_2__latch/Q | 0.00400 | 0.00515 |
+| ss_n40C_1v60 | max_capacitance | slice_3__table_bit_0__latch/Q | 0.00400 | 0.00527 |
+| ss_n40C_1v60 | max_capacitance | slice_2__table_bit_3__latch/Q | 0.00400 | 0.00506 |
+| ss_n40C_1v60 | max_capacitance | slice_3__table_bit_2__latch/Q | 0.00400 | 0.00500 |
+
 Path at tt_025C_1v80:
 
 | pin | cell | edge | slew (ns) | load (pF) | delay (ns) | time (ns) |
