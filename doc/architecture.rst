@@ -10,9 +10,10 @@ drawn shapes, a Verilog model whose specify block comes from the typical Liberty
 Liberty characterised by ``umtess/characterise/`` on the netlist of
 ``signoff extract``.
 
-Built so far are the tap cell, the two fill cells and the four central cells (the
+Built so far are the tap cell, the two fill cells, the four central cells (the
 transmission-gate mux stage, the configuration latch, the switch mux and the mirror
-adder), with the central sign-off configuration at three corners and its routed block.
+adder) and the gate-load configuration cell, with the central sign-off configuration at
+three corners and its routed block.
 Everything else below is planned, and each planned part stands as a row in
 ``signoff/pending``.
 
@@ -125,15 +126,23 @@ together.
      - A0, A1, S, S_N, X
      - the fifteen stages of the LUT tree, and the output select
    * - ``umtess__cfglatch_1``
-     - planned, central
+     - drawn, central
      - D, GATE, Q, Q_N
-     - the 25 configuration bits
-   * - ``umtess__mux4pass_1``
+     - none; a general-purpose D latch of the library, too wide for the tile's 25 bits
+   * - ``umtess__cfgsram_1``
+     - drawn, central
+     - D, D_N, GATE, Q, Q_N
+     - the eight switch mux selects and MODE
+   * - ``umtess__cfgsrambuf_1``
      - planned, central
+     - D, D_N, GATE, X
+     - the sixteen LUT truth-table bits
+   * - ``umtess__mux4pass_1``
+     - drawn, central
      - A0 to A3, S0, S0_N, S1, S1_N, X
      - one switch mux for each side of the switch box
    * - ``umtess__famirror_1``
-     - planned, central
+     - drawn, central
      - A, B, CIN, SUM, COUT
      - the full adder of the carry chain
    * - ``umtess__inv_1``, ``_2``, ``_4``
@@ -158,7 +167,8 @@ together.
      - none; transmission-gate full adder, compared with the mirror adder
 
 The central cells are the latch, the mux stage, the switch mux and the mirror adder,
-with the tap and fill cells. They must pass every check before any other cell is drawn.
+with the tap and fill cells. The two configuration cells join them in the central
+configuration. All of them must pass every check before any library cell is drawn.
 
 Mux stage
 ~~~~~~~~~
@@ -242,11 +252,28 @@ well.
 The latch is nine sites wide (9.8532 um2, 0.656 of ``sky130_fd_sc_hd__dlxtp_1``);
 ``doc/leaf_template.rst`` gives its layout.
 
+Configuration cell
+~~~~~~~~~~~~~~~~~~
+
+``umtess__cfgsram_1`` holds a configuration bit whose loads are MOS gates only: two
+cross-coupled inverters on Q and Q_N, written through NMOS access devices from D and
+D_N while GATE is high. D and D_N are a legal pair, and its Liberty has a latch group
+with GATE as enable and D as data; D_N has arcs of its own. Q and Q_N are the storage
+nodes and are rated for 8 fF each. The cell is six sites (6.5688 um2, 0.437 of
+``sky130_fd_sc_hd__dlxtp_1``), one more than the plan's estimate;
+``doc/leaf_template.rst`` gives the layout and the reason, and
+``doc/design_review.rst`` what the extra site does to the tile's budget.
+
+Its write, retention, disturb and power-up benches are rows of the central
+configuration and run at all 20 corners in ``make storage``
+(``runs/cfgsram_storage.md``). The LUT bits will use ``umtess__cfgsrambuf_1``, the
+same core with an output inverter, because a LUT leaf must not see a storage node.
+
 Switch mux
 ~~~~~~~~~~
 
 ``umtess__mux4pass_1`` is a two-level tree of NMOS pass transistors whose selects come
-from two latches, each giving Q and Q_N. They are declared as the legal pairs
+from two configuration cells, each giving Q and Q_N. They are declared as the legal pairs
 ``(S0 ^ S0_N) & (S1 ^ S1_N)``. The tree is binary coded, so exactly one input reaches
 the inner node in every configuration. The inner node rises only to about a threshold
 below the supply, so a level restorer follows: an inverter with a low switching point,
@@ -297,14 +324,14 @@ LUT4
 with X = T[{I3, I2, I1, I0}]. It is signed off as a block with its own taps, and its
 Liberty is what times paths through the mux stages. The tile does not place the block
 but the same stages and inverters with the same netlist, in its own rows next to the
-latches that hold T0 to T15. A buffer after the second tree level is added only if a
+configuration cells that hold T0 to T15. A buffer after the second tree level is added only if a
 simulation shows that it shortens the select-to-output delay at the slow corner.
 
 Logic tile
 ----------
 
 ``umtess__tile`` holds one LUT4, one mirror adder, an output select, a switch box and
-25 configuration latches. Every side has one routing track each way.
+25 configuration bits in configuration cells. Every side has one routing track each way.
 
 .. list-table::
    :header-rows: 1
@@ -402,8 +429,9 @@ Configuration
 ~~~~~~~~~~~~~
 
 The 25 bits are five frames of five. CFG_DATA[4:0] runs vertically through every tile
-of a column and CFG_FRAME[4:0] horizontally through every tile of a row. The latch of
-frame f and bit b takes CFG_DATA[b] while CFG_FRAME[f] is high.
+of a column and CFG_FRAME[4:0] horizontally through every tile of a row, and five
+inverters in each tile make CFG_DATA_N[4:0]. The configuration cell of frame f and
+bit b takes CFG_DATA[b] on Q and CFG_DATA_N[b] on Q_N while CFG_FRAME[f] is high.
 
 .. list-table::
    :header-rows: 1
@@ -525,9 +553,9 @@ cell the configuration does not list fails its ``liberty`` check.
      - Also judges
    * - ``signoff/central.toml``
      - in use
-     - tap, fill and the four central cells
-     - the ``mux_driven`` recorded row, the latch benches, the switch mux margin
-       bench and the routed block of these cells
+     - tap, fill, the four central cells and the gate-load configuration cell
+     - the ``mux_driven`` recorded row, the latch benches, the configuration cell's
+       storage benches, the switch mux margin bench and the routed block of these cells
    * - ``signoff/library.toml``
      - planned
      - every leaf cell and the LUT4 block
@@ -616,7 +644,7 @@ neither it nor our report checks metal density.
 
 ``flow/central/slice_tb.v`` uses the routed netlist as a user would, in Icarus Verilog
 with the cells' models and their specify delays. It writes 22 configurations through
-the latches, then compares the sums and the carry out with its own model: every LUT2
+the latches and configuration cells, then compares the sums and the carry out with its own model: every LUT2
 table in every bit at every input word, every track select with each track at 0 and
 1, and a carry that rises and falls through all four adders, 4232 vectors in all. The
 select cells are written with D_N at the complement of D.
