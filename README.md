@@ -174,26 +174,29 @@ and clock tree synthesis off, as `flow/central/config.mk` does.
 
 CI must end within 60 minutes on a 2-core machine. That splits into build and
 characterisation 20 minutes, routed blocks 10, sign-off 20, tests 5 and a margin
-of 5. Measured on 2026-12-20 on this 8-core machine, each from a fresh clone with an
-empty HOME. The two runs went at the same time, one held to cores 0 and 1 and the
-other to cores 2 to 7 by `taskset`:
+of 5. Measured on 2026-12-20 on this 8-core machine from a fresh clone of commit
+533132b with an empty HOME, held to cores 0 and 1 by `taskset`, while other work ran
+on the other cores:
 
-| command | 6 cores | 2 cores |
-|---|---|---|
-| `.ci/run` (tool checks, then `make check`) | 564 s | 929 s |
-| characterisation, within `make` | 260 s | 558 s |
-| `make routed` (flow, report and slice bench), timed again on its own | 76 s | 65 s |
-| tests | 90 s | 102 s |
+| part of `.ci/run` | 2 cores |
+|---|---|
+| whole run (tool checks, then `make check`) | 1355 s |
+| drawing, extraction and characterisation, within `make` | 526 s |
+| `make routed` (flow, report and slice bench) | 156 s |
+| tests | 167 s |
+| `make margin` (20 corners) | 67 s |
+| `make storage` (20 corners) | 311 s |
+| `signoff run signoff/central.toml` | 118 s |
 
-Characterisation is most of the run. It runs one ngspice session per cell and corner,
-each of which loads the models once and then loops over the table points, so four
-cells at three corners make twelve sessions. The switch mux, with 2008 transients a
-corner, and the latch, whose setup, hold and pulse width are bisected in 13 steps at
-two loads, take the longest, so more cores than sessions do not shorten it. The
-routed block always runs with two threads, the count at which its result was seen
-to repeat exactly, and detailed routing takes most of its minute. The slowest tests are the OpenROAD pin-access runs of the four row cells, the
-loaded-setup bench on its test Liberty and the setup cross-check against a hand sweep.
-The rest is drawing, extraction, the test venv, `make margin` (20 corners) and the
-whole sign-off run, whose `routed` check took 13 s on two cores. Making the test venv
+Characterisation is the largest part. It runs one ngspice session per cell and
+corner, each of which loads the models once and then loops over the table points, so
+five cells at three corners make fifteen sessions. The switch mux, with 2008
+transients a corner, and the two latches, whose setup, hold and pulse width are
+bisected in 13 steps at two loads, take the longest, so more cores than sessions do
+not shorten it. The routed block always runs with two threads, the count at which its
+result was seen to repeat exactly, and detailed routing takes most of its time. The
+slowest tests are the OpenROAD pin-access runs of the five row cells, the
+loaded-setup bench on its test Liberty, the setup cross-check against a hand sweep
+and the storage benches that simulate the extracted cell. Making the test venv
 downloads pytest, which varied by several seconds between runs. `make pin-access`
-takes about 35 s on its own.
+takes about 17 s on its own.
