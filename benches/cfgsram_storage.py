@@ -1,8 +1,8 @@
 import argparse
-import math
 import os
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,28 +19,58 @@ FOLDER = ROOT / "build" / "cfgsram_storage"
 BENCHES = ROOT / "benches"
 
 # FIGURES AND LIMITS
-# Every figure each deck must print, and the limits, which the rows of
-# signoff/central.toml repeat (a test holds them equal).
+# Every figure each deck must print. The limits are those of the deck's rows in the
+# configuration, read at run time, so that the 20 corners are judged as signoff judges
+# its three.
 FIGURES = {
     "write": ("errors", "write_rise_ps", "write_fall_ps", "write_time_ps"),
     "retention": ("excursion_zero_mv", "excursion_one_mv", "excursion_mv", "flips"),
     "disturb": ("switch_q_mv", "switch_qn_mv", "margin_mv", "excursion_mv", "flips"),
     "powerup": ("q_end_mv", "qn_end_mv", "invalid"),
 }
-LIMITS = {
-    "write.errors": {"max": 0},
-    "write.write_time_ps": {"max": 1000},
-    "retention.flips": {"max": 0},
-    "retention.excursion_mv": {"max": 100},
-    "disturb.flips": {"max": 0},
-    "disturb.margin_mv": {"min": 300},
-    "powerup.invalid": {"max": 0},
-}
+CONFIG = ROOT / "signoff" / "central.toml"
 LEAST = {"disturb.margin_mv", "disturb.switch_q_mv", "disturb.switch_qn_mv"}
 
 
 class StorageError(Exception):
     pass
+
+
+def read_limits(path=CONFIG):
+    """{deck.figure: {min or max: value}} from the configuration's rows on the four decks.
+
+    A row that only some corners or conditions hold, a stretch row, a figure that its deck
+    does not print, a repeated figure, a row without a bound and a deck without a row are
+    errors, because none of them can be applied to every corner as written.
+    """
+    try:
+        config = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StorageError(f"{path}: cannot be read: {error}") from None
+    limits = {}
+    for row in config.get("spec", []):
+        bench, _, name = str(row.get("figure", "")).partition(".")
+        deck = bench.removeprefix("cfgsram_")
+        if bench != f"cfgsram_{deck}" or deck not in FIGURES:
+            continue
+        where = f"{path}: row {row.get('name')}"
+        if any(key in row for key in ("corners", "at", "samples")) or row.get("stretch"):
+            raise StorageError(f"{where} does not hold at every corner as written")
+        if name not in FIGURES[deck]:
+            raise StorageError(f"{where} judges {name}, which {deck} does not print")
+        key = f"{deck}.{name}"
+        if key in limits:
+            raise StorageError(f"{where} judges {key} a second time")
+        limits[key] = {kind: row[kind] for kind in ("min", "max") if kind in row}
+        if not limits[key]:
+            raise StorageError(f"{where} has no min or max")
+    unjudged = [deck for deck in FIGURES if not any(key.startswith(f"{deck}.") for key in limits)]
+    if unjudged:
+        raise StorageError(f"{path}: no row judges {', '.join(unjudged)}")
+    return limits
+
+
+LIMITS = read_limits()
 
 
 def greater_is_worse(key):
@@ -52,32 +82,12 @@ def parse(output, deck):
 
     A figure that is missing, or printed with anything but one finite number, is an error.
     """
-    values = {name: [] for name in FIGURES[deck]}
-    for line in output.splitlines():
-        stripped = line.strip()
-        if "=" not in stripped:
-            continue
-        name = stripped.split("=")[0].strip()
-        if name not in values:
-            continue
-        match = margin.ngspice.FIGURE.match(stripped)
-        if not match:
-            raise StorageError(f"{deck}: figure line '{stripped}' is not 'name = number'")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise StorageError(f"{deck}: {name} is '{match.group(2)}', not a number")
-        values[name].append(value)
-    missing = [name for name, found in values.items() if not found]
-    if missing:
-        raise StorageError(f"{deck}: not printed: {', '.join(missing)}")
-    figures = {}
-    for name, found in values.items():
-        key = f"{deck}.{name}"
-        figures[key] = max(found) if greater_is_worse(key) else min(found)
-    return figures
+    least = [name for name in FIGURES[deck] if not greater_is_worse(f"{deck}.{name}")]
+    try:
+        found = margin.parse(output, FIGURES[deck], least)
+    except margin.MarginError as error:
+        raise StorageError(f"{deck}: {error}") from None
+    return {f"{deck}.{name}": value for name, value in found.items()}
 
 
 def judge(figures, limits=LIMITS):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from umtess import liberty                                  # noqa: E402
 from umtess.cells import CELLS                              # noqa: E402
@@ -15,6 +16,8 @@ from umtess.characterise import deck as decks               # noqa: E402
 from umtess.characterise.core import (DELAY_SHARE, LOADS, START, TRANSITIONS,  # noqa: E402
                                       largest_step, ramp_time, settle_time)
 from umtess.characterise.latch import GAP, PREPARE_TRANSITION, Edge, points  # noqa: E402
+
+import mux4pass_margin as margin                            # noqa: E402
 
 CELL = "umtess__cfglatch_1"
 CONFIG = "signoff/central.toml"
@@ -219,20 +222,12 @@ class Simulator:
 # LIBERTY
 
 def interpolate(table, transition, load):
-    """The table at one point, bilinear between the nearest entries as OpenSTA reads it
-    inside the grid; a point outside the table is refused."""
-    def bracket(index, value, what):
-        if len(index) < 2 or not index[0] <= value <= index[-1]:
-            raise StudyError(f"{what} {value:g} lies outside the table's {index[0]:g} to "
-                             f"{index[-1]:g}")
-        upper = next(i for i in range(1, len(index)) if value <= index[i])
-        return upper - 1, upper, (value - index[upper - 1]) / (index[upper] - index[upper - 1])
-
-    i0, i1, u = bracket(table.index_1, transition, "input transition")
-    j0, j1, v = bracket(table.index_2, load, "load")
-    rows = table.values
-    return ((1 - u) * ((1 - v) * rows[i0][j0] + v * rows[i0][j1])
-            + u * ((1 - v) * rows[i1][j0] + v * rows[i1][j1]))
+    """The table at one point as the switch mux margin bench reads it, bilinear between
+    the nearest entries; a point outside the table is refused."""
+    try:
+        return margin.interpolate(table, transition, load)
+    except margin.MarginError as error:
+        raise StudyError(str(error)) from None
 
 
 @dataclass

@@ -79,8 +79,9 @@ def simulate(deck_text, folder, name="deck"):
         raise MarginError(str(error)) from None
 
 
-def parse(output, names=FIGURES):
-    """Each named figure, the worst (greatest) of its printed values.
+def parse(output, names=FIGURES, least=()):
+    """Each named figure, the worst of its printed values: the greatest, or the least for
+    the names in `least`.
 
     A name that is missing, or printed with anything but one finite number, is an error.
     """
@@ -105,7 +106,7 @@ def parse(output, names=FIGURES):
     missing = [name for name, found in values.items() if not found]
     if missing:
         raise MarginError(f"not printed: {', '.join(missing)}")
-    return {name: max(found) for name, found in values.items()}
+    return {name: min(found) if name in least else max(found) for name, found in values.items()}
 
 
 # LIMITS

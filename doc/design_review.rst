@@ -6,7 +6,7 @@ first before any design work and the second later, from the plan and the
 specification. The third reviewed the switch mux as sized and drawn, and the corner
 list, on the extracted cell. The fourth reviewed the proposal that followed from it,
 fs_n40C_1v60 as a corner of the central configuration, which was not adopted. The
-fifth reviewed the width of the drawn gate-load configuration cell. The plan's own
+fifth reviewed the width of the gate-load configuration cell as first drawn. The plan's own
 review of the configuration cells is listed with what covers each of its faults. Each
 row is a fault with its failing case. The last column names the test or run that
 covers it, or the part whose arrival will cover it. Of the second review's cases, the
@@ -389,7 +389,10 @@ fresh review was given the plan, its review, the rule table, the cell script and
 cell's GDS, and a note of the change with its stated consequence (328 of the 2 by 5
 tile's 340 sites with the buffered cell at 6, 344 at 7). It worked the budget over every
 allowed tile shape, drew abutment and pin access cases in KLayout, and ran ngspice on
-writes with estimated wiring.
+writes with estimated wiring. It did not run the kit's DRC or LVS. It saw the cell with
+every device at 0.42 um; the sizing study's later widths (0.65 um pull-downs on a
+stepped diffusion, 0.55 um pull-ups) and the 8 fF rating of Q and Q_N came after it and
+were not reviewed, though they leave the width and the pad row as reviewed.
 
 .. list-table::
    :header-rows: 1

@@ -282,7 +282,7 @@ width of the cell does not change. The script draws every NMOS up to 0.65 um wit
 pull-downs at least as wide as the access devices, and PMOS up to 0.565 um, where the
 PMOS endcap reaches poly.2/2 from the top edge, all in the same six sites
 (``tests/test_draw.py``). A copy drawn with every NMOS at 0.65 um and PMOS at 0.5 um
-was clean in signoff's drc check when run by hand; wider PMOS than the drawn 0.55 um
+was clean in signoff's drc check when run by hand (that run is not kept in ``runs/``); wider PMOS than the drawn 0.55 um
 were not run through it.
 
 The Liberty has a latch group with GATE as enable and D as data, and D_N has its own
@@ -293,8 +293,8 @@ rising edge are D's for a falling one, taken from the same bisection. D's and D_
 ``capacitance`` (7.3 fF at tt_025C_1v80) is the charge of a write that flips the cell
 over the swing, the worst state, which is what a data line sees; an edge that does not
 write draws about 0.45 fF. Q and Q_N are rated for 8 fF each (``max_capacitance``), a
-switch mux select pin of 3.2 fF and its wire; one select net of the routed block
-carries 5.8 fF. Setup and pulse width follow the latch's definition, the worse of 0.5 fF and
+switch mux select pin (up to 3.2 fF in the typical Liberty) and its wire; no
+configuration cell of the routed block passes it (``runs/central_routed.md``). Setup and pulse width follow the latch's definition, the worse of 0.5 fF and
 the rating on Q and Q_N, so the ``cfgsram_constraints`` rows judge them at every table
 point. The Verilog model stores D while GATE is high and D differs from
 D_N, stores x when they are equal or unknown, and holds while GATE is low.

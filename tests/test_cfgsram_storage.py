@@ -232,19 +232,72 @@ def rows():
     return [row for row in config["spec"] if row["figure"].split(".")[0] in storage], config
 
 
-def test_rows_hold_the_commands_limits():
+def test_limits_are_the_rows_of_the_configuration():
     found, config = rows()
-    limits = {}
+    assert len(found) == len(bench.LIMITS) == 7
     for row in found:
         assert row["cell"] == "umtess__cfgsram_1" and row["unit"] and row["about"]
-        assert row.get("stretch") is not True
         key = row["figure"].removeprefix("cfgsram_")
-        assert key not in limits, key
-        limits[key] = {kind: row[kind] for kind in ("min", "max") if kind in row}
-    assert limits == bench.LIMITS
+        assert bench.LIMITS[key] == {kind: row[kind] for kind in ("min", "max") if kind in row}
+    assert bench.LIMITS["disturb.margin_mv"] == {"min": 300}
     benches = {entry["name"]: entry.get("deck") for entry in config["bench"]}
     for deck in bench.FIGURES:
         assert benches[f"cfgsram_{deck}"] == f"benches/cfgsram_{deck}.sp"
+
+
+ROWS = """
+[[spec]]
+name = "a"
+figure = "cfgsram_write.errors"
+max = 0
+[[spec]]
+name = "b"
+figure = "cfgsram_retention.flips"
+max = 0
+[[spec]]
+name = "c"
+figure = "cfgsram_disturb.margin_mv"
+min = 300
+[[spec]]
+name = "d"
+figure = "cfgsram_powerup.invalid"
+max = 0
+[[spec]]
+name = "other"
+figure = "mux4pass_margin.errors"
+max = 0
+corners = ["tt"]
+"""
+
+
+def test_limits_are_read_from_rows(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text(ROWS)
+    assert bench.read_limits(path) == {"write.errors": {"max": 0}, "retention.flips": {"max": 0},
+                                       "disturb.margin_mv": {"min": 300},
+                                       "powerup.invalid": {"max": 0}}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('min = 300\n', 'min = 300\nat = {vdd = 1.6}\n', "every corner"),
+    ('min = 300\n', 'min = 300\nstretch = true\n', "every corner"),
+    ('figure = "cfgsram_retention.flips"', 'figure = "cfgsram_retention.flip"', "does not print"),
+    ('figure = "cfgsram_retention.flips"', 'figure = "cfgsram_write.errors"', "a second time"),
+    ('max = 0\n[[spec]]\nname = "b"', '[[spec]]\nname = "b"', "no min or max"),
+    ('figure = "cfgsram_powerup.invalid"', 'figure = "powerup.invalid"', "no row judges powerup"),
+    ('[[spec]]\nname = "a"', '[[spec\nname = "a"', "cannot be read"),
+])
+def test_rows_that_cannot_be_applied_fail(tmp_path, old, new, message):
+    path = tmp_path / "config.toml"
+    assert ROWS.count(old) == 1, old
+    path.write_text(ROWS.replace(old, new))
+    with pytest.raises(bench.StorageError, match=message):
+        bench.read_limits(path)
+
+
+def test_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(bench.StorageError, match="cannot be read"):
+        bench.read_limits(tmp_path / "none.toml")
 
 
 def test_every_limited_figure_is_printed_by_its_deck():

@@ -1,6 +1,5 @@
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import numpy as np
@@ -758,90 +757,3 @@ def test_single_latch_with_a_legal_pair_is_refused(monkeypatch):
     monkeypatch.setitem(CELLS, name, replace(CELLS[name], legal="D ^ GATE"))
     with pytest.raises(core.CharacteriseError, match="does not pair D alone"):
         latch.Latch(name)
-
-
-# DIFFERENTIAL LATCH CROSS-CHECK
-# The setup of D rising (so D_N falling) at the middle grid point, with Q and Q_N at
-# max_capacitance at tt, from the characteriser's bisection and push-out rule, and from
-# a plain deck that moves D and D_N together in fixed steps, read as in the cfglatch
-# cross-check of test_latch.py. The schematic stands in for the extraction. D alone
-# does not write the cell (with D_N held high, Q stays near 0.3 V at tt), so a probe
-# that left D_N out would find no bound.
-
-SRAM_SWEEP_PS = range(0, 401, 10)
-SRAM_FAR_PS = 2000
-SRAM_FALLS = 3e-9
-
-
-def sram_sweep_deck(models, netlist):
-    gate_ramp, data_ramp = 0.14e-9 / 0.6, 0.14e-9 / 0.6
-    load = latch.MAX_CAPACITANCE
-    lines = ["* setup of D rising with D_N falling, swept by hand",
-             f'.lib "{models}" tt',
-             f'.include "{netlist}"',
-             ".temp 25",
-             f"xdut d d_n gate q q_n vgnd vnb vpb vpwr {SRAM}",
-             "vvpwr vpwr 0 1.8", "vvpb vpb 0 1.8", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
-             f"vgate gate 0 pwl(0 1.8 {SRAM_FALLS - gate_ramp / 2} 1.8 {SRAM_FALLS + gate_ramp / 2} 0)",
-             "vd d 0 0", "vd_n d_n 0 1.8",
-             f"cq q 0 {load}p", f"cqn q_n 0 {load}p",
-             ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 trtol=1",
-             ".control", "set num_threads=1", "set wr_singlescale"]
-    for setup in (*SRAM_SWEEP_PS, SRAM_FAR_PS):
-        moves = SRAM_FALLS - setup * 1e-12
-        start, end = moves - data_ramp / 2, moves + data_ramp / 2
-        lines += [f"alter @vd[pwl] = [ 0 0 {start} 0 {end} 1.8 ]",
-                  f"alter @vd_n[pwl] = [ 0 1.8 {start} 1.8 {end} 0 ]",
-                  "tran 1p 8n 0 5p",
-                  f"wrdata sweep_{setup}.txt v(q) v(q_n)",
-                  "destroy all"]
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
-
-
-def sram_swept(folder, setup):
-    """Q's and Q_N's final levels and half-supply crossings after D's, from one record."""
-    data = np.loadtxt(folder / f"sweep_{setup}.txt", ndmin=2)
-    time, q, q_n = data[:, 0], data[:, 1], data[:, 2]
-    moves = SRAM_FALLS - setup * 1e-12
-
-    def crossing(values, rising):
-        above = values > 0.5 * VDD if rising else values < 0.5 * VDD
-        index = np.flatnonzero(above & (time > moves - 0.2e-9))
-        if not len(index):
-            return math.inf
-        k = index[0]
-        return time[k - 1] + (0.5 * VDD - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
-
-    return q[-1], q_n[-1], crossing(q, True) - moves, crossing(q_n, False) - moves
-
-
-def test_differential_setup_against_a_hand_sweep(tmp_path):
-    netlist = ROOT / "cdl" / f"{SRAM}.cdl"
-    models = config.models_file()
-    cell = latch.Latch(SRAM)
-
-    def bisected():
-        corner = config.Corner("tt_025C_1v80", "tt", VDD, 25, None)
-        with latch.prober_on(cell, netlist, models, corner, tmp_path / "bisect",
-                             "cross-check") as prober:
-            return latch.setup_bound(prober, "rise", 0.14, 0.14, latch.MAX_CAPACITANCE,
-                                     "cross-check")
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        characterised = pool.submit(bisected)
-        swept = pool.submit(ngspice.run, sram_sweep_deck(models, netlist), tmp_path / "sweep",
-                            "sweep")
-        setup, _ = characterised.result(), swept.result()
-
-    _, _, q_far, q_n_far = sram_swept(tmp_path / "sweep", SRAM_FAR_PS)
-    assert 0 < q_far < 1e-9 and 0 < q_n_far < 1e-9, (q_far, q_n_far)
-    written = []
-    for ps in SRAM_SWEEP_PS:
-        q, q_n, q_delay, q_n_delay = sram_swept(tmp_path / "sweep", ps)
-        written.append(q > 0.9 * VDD and q_n < 0.1 * VDD
-                       and q_delay <= 1.1 * q_far and q_n_delay <= 1.1 * q_n_far)
-    assert not written[0] and written[-1], f"the sweep holds no bound: {written}"
-    first = next(ps for ps, ok in zip(SRAM_SWEEP_PS, written) if ok)
-    assert written == [ps >= first for ps in SRAM_SWEEP_PS]
-    assert first - 10 < setup * 1e3 <= first + 1, \
-        f"bisection gives {setup * 1e3:.1f} ps, the sweep first writes at {first} ps"

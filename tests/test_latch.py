@@ -327,36 +327,45 @@ def test_internal_energy_leaves_out_the_charged_load(cell):
 
 
 # CROSS-CHECK
-# The setup of D rising at the middle grid point, with Q and Q_N at max_capacitance at tt,
-# from the characteriser's bisection and push-out rule, and from a plain deck that moves D
-# in fixed steps. The test reads the deck's records with numpy alone: a step passes when
-# Q and Q_N end at the written rails and each crosses half supply no more than 10% later
+# The setup of D rising at the middle grid point, with Q and Q_N at the latch's own
+# max_capacitance at tt, from the characteriser's bisection and push-out rule, and from
+# a plain deck that moves D (and D_N against it, for the differential cell) in fixed
+# steps. The test reads the deck's records with numpy alone: a step passes when Q and
+# Q_N end at the written rails and each crosses half supply no more than 10% later
 # after D than in the write with D furthest ahead. The schematic stands in for the
 # extraction; both runs simulate the same netlist. Setup of D falling is about twice as
 # long and the hold is negative, so a swapped edge or sense lands far outside one step.
+# The configuration cell is not written by D alone (with D_N held high, Q stays near
+# 0.3 V at tt), so a probe that left D_N out would find no bound.
 
-SWEEP_PS = range(0, 201, 10)
+SWEEPS_PS = {"umtess__cfglatch_1": range(0, 201, 10), "umtess__cfgsram_1": range(0, 401, 10)}
 FAR_PS = 2000
 FALLS = 3e-9                    # s, GATE at half supply
 
 
-def sweep_deck(models, netlist):
+def sweep_deck(models, netlist, cell):
     gate_ramp, data_ramp = 0.14e-9 / 0.6, 0.14e-9 / 0.6
+    load = cell.max_capacitance
+    pair = cell.data_n is not None
+    pins = "d d_n gate q q_n" if pair else "d gate q q_n"
     lines = ["* setup of D rising, swept by hand",
              f'.lib "{models}" tt',
              f'.include "{netlist}"',
              ".temp 25",
-             "xdut d gate q q_n vgnd vnb vpb vpwr umtess__cfglatch_1",
+             f"xdut {pins} vgnd vnb vpb vpwr {cell.name}",
              "vvpwr vpwr 0 1.8", "vvpb vpb 0 1.8", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
              f"vgate gate 0 pwl(0 1.8 {FALLS - gate_ramp / 2} 1.8 {FALLS + gate_ramp / 2} 0)",
-             "vd d 0 0",
-             f"cq q 0 {latch.MAX_CAPACITANCE}p", f"cqn q_n 0 {latch.MAX_CAPACITANCE}p",
+             "vd d 0 0", *(["vd_n d_n 0 1.8"] if pair else []),
+             f"cq q 0 {load}p", f"cqn q_n 0 {load}p",
              ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 trtol=1",
              ".control", "set num_threads=1", "set wr_singlescale"]
-    for setup in (*SWEEP_PS, FAR_PS):
+    for setup in (*SWEEPS_PS[cell.name], FAR_PS):
         moves = FALLS - setup * 1e-12
-        lines += [f"alter @vd[pwl] = [ 0 0 {moves - data_ramp / 2} 0 {moves + data_ramp / 2} 1.8 ]",
-                  "tran 1p 8n 0 5p",
+        start, end = moves - data_ramp / 2, moves + data_ramp / 2
+        lines.append(f"alter @vd[pwl] = [ 0 0 {start} 0 {end} 1.8 ]")
+        if pair:
+            lines.append(f"alter @vd_n[pwl] = [ 0 1.8 {start} 1.8 {end} 0 ]")
+        lines += ["tran 1p 8n 0 5p",
                   f"wrdata sweep_{setup}.txt v(q) v(q_n)",
                   "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
@@ -379,38 +388,41 @@ def swept_delays(folder, setup):
     return q[-1], q_n[-1], crossing(q, True) - moves, crossing(q_n, False) - moves
 
 
-def test_setup_against_a_hand_sweep(tmp_path):
+@pytest.mark.parametrize("name", sorted(SWEEPS_PS))
+def test_setup_against_a_hand_sweep(tmp_path, name):
     from concurrent.futures import ThreadPoolExecutor
 
     from conftest import ROOT
     from umtess.characterise import config
 
-    netlist = ROOT / "cdl" / f"{LATCH}.cdl"
+    netlist = ROOT / "cdl" / f"{name}.cdl"
     models = config.models_file()
-    cell = latch.Latch(LATCH)
+    cell = latch.Latch(name)
 
     def bisected():
         corner = config.Corner("tt_025C_1v80", "tt", VDD, 25, None)
         with latch.prober_on(cell, netlist, models, corner, tmp_path / "bisect",
                              "cross-check") as prober:
-            return latch.setup_bound(prober, "rise", 0.14, 0.14, latch.MAX_CAPACITANCE,
+            return latch.setup_bound(prober, "rise", 0.14, 0.14, cell.max_capacitance,
                                      "cross-check")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         characterised = pool.submit(bisected)
-        swept = pool.submit(ngspice.run, sweep_deck(models, netlist), tmp_path / "sweep", "sweep")
+        swept = pool.submit(ngspice.run, sweep_deck(models, netlist, cell), tmp_path / "sweep",
+                            "sweep")
         setup, _ = characterised.result(), swept.result()
 
     _, _, q_far, q_n_far = swept_delays(tmp_path / "sweep", FAR_PS)
     assert 0 < q_far < 1e-9 and 0 < q_n_far < 1e-9, (q_far, q_n_far)
+    sweep = SWEEPS_PS[name]
     written = []
-    for ps in SWEEP_PS:
+    for ps in sweep:
         q, q_n, q_delay, q_n_delay = swept_delays(tmp_path / "sweep", ps)
         written.append(q > 0.9 * VDD and q_n < 0.1 * VDD
                        and q_delay <= 1.1 * q_far and q_n_delay <= 1.1 * q_n_far)
     assert not written[0] and written[-1], f"the sweep holds no bound: {written}"
-    first = next(ps for ps, ok in zip(SWEEP_PS, written) if ok)
-    assert written == [ps >= first for ps in SWEEP_PS]
+    first = next(ps for ps, ok in zip(sweep, written) if ok)
+    assert written == [ps >= first for ps in sweep]
     assert first - 10 < setup * 1e3 <= first + 1, \
         f"bisection gives {setup * 1e3:.1f} ps, the sweep first writes at {first} ps"
 

@@ -40,7 +40,6 @@ CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 # A cell may set its own limit, such as the configuration cell, whose outputs carry a
 # switch mux select pin and its wire.
 MAX_CAPACITANCE = LOADS[3]      # pF
-CONSTRAINT_LOADS = (LOADS[0], MAX_CAPACITANCE)
 
 # PASS RULE
 # A probe passes when Q and Q_N are within SETTLED_SHARE of VDD from the rails that the
