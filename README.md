@@ -105,7 +105,7 @@ every corner from the `values.csv` of a `signoff run` (`runs/latch_signoff.md`).
 | `umtess__fill_2` | 2 | 2.1896 | rails, well and implants |
 | `umtess__mux2tg_1` | 4 | 4.3792 | X = S ? A1 : A0, two transmission gates, S and S_N a legal pair with arcs from both, unbuffered (`dont_use`) |
 | `umtess__cfglatch_1` | 9 | 9.8532 | static latch, transparent while GATE is high, Q and Q_N both nodes of the storage loop, rated for 4 fF on each output |
-| `umtess__cfgsram_1` | 6 | 6.5688 | configuration cell for gate loads: two cross-coupled inverters written from D and D_N through NMOS access devices while GATE is high; D and D_N a legal pair; Q and Q_N are the storage nodes. Over 20 corners: writes within 643 ps, holds within 4.0 mV for 50 us, keeps 571 mV to its switching point under a switch mux (`runs/cfgsram_storage.md`) |
+| `umtess__cfgsram_1` | 6 | 6.5688 | configuration cell for gate loads: two cross-coupled inverters written from D and D_N through NMOS access devices while GATE is high; D and D_N a legal pair; Q and Q_N are the storage nodes. Over 20 corners: writes within 643 ps with a 1 ns GATE ramp, holds within 4.0 mV for 50 us, keeps 571 mV to its switching point under a switch mux (`runs/cfgsram_storage.md`) |
 | `umtess__mux4pass_1` | 15 | 16.4220 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) through an NMOS pass tree, a level restorer with a keeper and an output inverter; S0/S0_N and S1/S1_N legal pairs |
 | `umtess__famirror_1` | 19 | 20.8012 | mirror full adder, SUM and COUT through output inverters; A, B and CIN on met1 |
 
@@ -128,10 +128,13 @@ the write, retention and power-up benches load them so. On the extracted cell at
 
 | figure | worst of 20 corners | row |
 |---|---|---|
-| write time, GATE at half supply to the later of Q and Q_N, through a 300 fF data line from an inverter with the hd inv_1's devices | 643 ps (ss_100C_1v60; 483 ps at tt_025C_1v80, `runs/cfgsram_signoff.md`) | at most 1000 ps |
+| write time, GATE ramping from 0 to VDD in 1 ns, GATE at half supply to the later of Q and Q_N, through a 300 fF data line from an inverter with the hd inv_1's devices | 643 ps (ss_100C_1v60; 483 ps at tt_025C_1v80, `runs/cfgsram_signoff.md`) | at most 1000 ps |
 | storage node excursion over 50 us with GATE low and D, D_N at the other levels | 4.0 mV (ss_n40C_1v95) | at most 100 mV |
 | least margin of a storage node to its switching point, driving a switch mux whose four data inputs toggle together | 571 mV (fs_100C_1v60) | at least 300 mV |
 | cells not at a valid level 1 us after a 1 us supply ramp from 0 | 0 | 0 |
+
+A slower GATE edge lengthens the write, and with GATE at the Liberty's 1.5 ns
+max_transition the write exceeds 1000 ps at ss_100C_1v60.
 
 D and D_N each present up to 7.3 fF while a write flips the cell (its Liberty
 `capacitance`) and about 0.45 fF otherwise. GATE presents about 1.7 fF.
