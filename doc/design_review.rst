@@ -344,8 +344,10 @@ case that the review checked. The buffered cell answers the others.
        fights its neighbour while charging the tree (three corners at 1 fF a node,
        twelve at 3 fF).
      - serious
-     - The LUT bits use ``umtess__cfgsrambuf_1``; its disturb bench is the review's case.
-     - ``plan:cell:umtess__cfgsrambuf_1`` and ``plan:bench:cfgsram_storage``.
+     - The LUT bits use ``umtess__cfgsrambuf_1``; its disturb bench is the review's case,
+       and the latch is run in the same case.
+     - ``plan:cell:umtess__cfgsrambuf_1`` and ``plan:bench:cfgsram_storage``; the
+       latch case is not built (``plan:bench:latch_select_overlap``).
    * - The read-disturb limit kept no reserve and its mismatch run could not fail.
      - serious
      - 193 mV beyond the tile's own tree load, and zero flips over a stated sample count.
